@@ -1,0 +1,57 @@
+# pecan-notch
+
+CONFIG := signoff/pecan_notch.toml
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SIM := signoff sim $(CONFIG)
+CORES ?= $(shell nproc)
+
+.PHONY: all netlists convert test check signoff pending sweeps ron decision seconds clean
+
+all: netlists
+
+# xschem leaf cells to SPICE
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym) scripts/netlist_cell.sh
+	@mkdir -p $(@D)
+	scripts/netlist_cell.sh $* $@
+
+# main job: the modulator converting +0.3 FS at typical, both speeds
+convert: netlists
+	$(SIM) dc --corner tt -j $(CORES)
+
+# project tests: measurement code
+test:
+	python3 -m pytest -v tests
+
+# whole sign-off of every configuration
+signoff: netlists
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "signoff run $$config"; signoff run $$config -j $(CORES) || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -Ev '^\s*(#|$$)' signoff/pending || true
+
+check: test pending signoff
+
+# characterisation sweeps at the slow corner, recorded under runs/
+sweeps: ron decision
+
+ron: netlists
+	@mkdir -p runs
+	$(SIM) ron --corner slow -j 1 | tee runs/ron_slow.txt
+
+decision: netlists
+	@mkdir -p runs
+	$(SIM) decision --corner slow -j 1 | tee runs/decision_slow.txt
+
+# seconds per clock of the whole netlist, 20 clocks in fast mode
+seconds: netlists
+	@mkdir -p runs
+	scripts/seconds_per_clock.sh | tee runs/seconds_per_clock.txt
+
+clean:
+	rm -rf build

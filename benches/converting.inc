@@ -1,0 +1,21 @@
+* Clock and control of a modulator converting in one speed
+
+* EN two clocks in, RUN a wake count later, just after a rising clock edge
+.param tclk={slow==1 ? 1u : 125n}
+.param nwake={slow==1 ? 20 : 40}
+.param ten={2*tclk}
+.param trun={ten + nwake*tclk + 0.2n}
+
+.include modulator.inc
+
+* clock, high first, 100 ps edges
+vclk clks 0 pulse(0 {vdd} 0 100p 100p {tclk/2 - 100p} {tclk})
+rclk clks clk 50
+
+* control as the logic drives it
+ven ens 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})
+ren ens en 50
+vrun runs 0 pwl(0 0 {trun} 0 {trun + 100p} {vdd})
+rrun runs run 50
+vslow slows 0 {slow*vdd}
+rslow slows slowq 50

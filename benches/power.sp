@@ -1,0 +1,26 @@
+pecan-notch supply power while converting
+.include ../spice/pecan_notch.spice
+.param slow=0
+.param vin={0.3*(vrefp - vrefn)}
+.include converting.inc
+.param tfrom={trun + 8*tclk}
+.param tto={tfrom + 32*tclk}
+
+.save i(vavdd) i(vdvdd) v(avdd) v(dvdd) v(bs)
+.tran {tclk/100} {tto}
+
+* mean power over 32 clocks of conversion
+.meas tran iavdd avg i(vavdd) from={tfrom} to={tto}
+.meas tran idvdd avg i(vdvdd) from={tfrom} to={tto}
+.meas tran vavdd avg v(avdd) from={tfrom} to={tto}
+.meas tran vdvdd avg v(dvdd) from={tfrom} to={tto}
+.meas tran avdd_ua param='-iavdd*1e6'
+.meas tran dvdd_ua param='-idvdd*1e6'
+.meas tran supply_mw param='-(iavdd*vavdd + idvdd*vdvdd)*1e3'
+
+.control
+set num_threads=1
+run
+quit
+.endc
+.end

@@ -1,0 +1,74 @@
+pecan-notch wake-up entered from the other speed
+.include ../spice/pecan_notch.spice
+.param slow=0
+.param vin={0.3*(vrefp - vrefn)}
+.include modulator.inc
+
+* pre = 1 converts in the other speed and sleeps 1 us; pre = 0 starts asleep with forced nodes,
+* at ground for force = 0 and at the supply for force = 1
+.param pre=1
+.param force=-1
+.param vforce={force < 0 ? vcm : force*vdd}
+.param other={1 - slow}
+.param tclk={slow==1 ? 1u : 125n}
+.param nwake={slow==1 ? 20 : 40}
+.param tclko={other==1 ? 1u : 125n}
+.param nwakeo={other==1 ? 20 : 40}
+
+* other speed: EN at two clocks, RUN a wake count later, off eight clocks after RUN in a low clock phase
+.param tone={pre==1 ? 2*tclko : 10n}
+.param truno={pre==1 ? tone + nwakeo*tclko + 0.2n : 20n}
+.param toff={pre==1 ? truno + 8.5*tclko : 30n}
+.param tslow={toff + 200n}
+.param twake={pre==1 ? toff + 1u : 500n}
+
+* this speed: EN at twake, clock from a quarter clock later, RUN a wake count after that
+.param tclock={twake + tclk/4}
+.param trun={tclock + nwake*tclk + 0.2n}
+.param tstop={twake + (slow==1 ? 40u : 10u)}
+
+* clock of each speed, held low while asleep
+vcko ckos 0 pulse(0 {vdd} 0 100p 100p {tclko/2 - 100p} {tclko})
+rcko ckos cko 1k
+vckt ckts 0 pulse(0 {vdd} {tclock} 100p 100p {tclk/2 - 100p} {tclk})
+rckt ckts ckt 1k
+bclk clks 0 v = time < toff ? pre*v(cko) : v(ckt)
+rclk clks clk 50
+
+* control as the logic drives it
+ven ens 0 pwl(0 0 {tone} 0 {tone + 100p} {pre*vdd} {toff} {pre*vdd} {toff + 100p} 0 {twake} 0 {twake + 100p} {vdd})
+ren ens en 50
+vrun runs 0 pwl(0 0 {truno} 0 {truno + 100p} {pre*vdd} {toff} {pre*vdd} {toff + 100p} 0 {trun} 0 {trun + 100p} {vdd})
+rrun runs run 50
+vslow slows 0 pwl(0 {(pre*other + (1 - pre)*slow)*vdd} {tslow} {(pre*other + (1 - pre)*slow)*vdd} {tslow + 100p} {slow*vdd})
+rslow slows slowq 50
+
+* floating nodes after a long sleep: forced only while the operating point is found
+.ic v(xdut.x1p)={vforce} v(xdut.x1n)={vforce} v(xdut.x2p)={vforce} v(xdut.x2n)={vforce}
+.ic v(xdut.xint1.vgp)={vforce} v(xdut.xint1.vgn)={vforce} v(xdut.xint2.vgp)={vforce} v(xdut.xint2.vgn)={vforce}
+.ic v(xdut.xint1.cmc)={vforce} v(xdut.xint2.cmc)={vforce}
+
+.save v(en) i(xdut.vib1) i(xdut.vib2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.tran {tclk/100} {tstop}
+
+.control
+set num_threads=1
+let case = 0
+while case < 3
+  if case > 0
+    let force = case - 1
+    alterparam pre=0
+    alterparam force=$&force
+    reset
+  end
+  run
+  let ib1 = -i(xdut.vib1)
+  let ib2 = -i(xdut.vib2)
+  let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2
+  let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2
+  wrdata wake_case$&case.txt v(en) ib1 ib2 cm1 cm2
+  let case = case + 1
+end
+quit
+.endc
+.end

@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. Each finding below was worked
+as a concrete failing case. The table gives the fix and the test or run that covers it now. Findings R9
+and R10 came from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The loop equations give 58.5 dB SQNR at -6 dBFS near fBW/5 with an ideal comparator (58.4 dB at the
+       ends of the coefficient tolerance), short of the 60 dB model rows.
+     - high
+     - None within a single-bit second-order loop at OSR 32. The rows stay at 60 dB, and the circuits may
+       cost at most 0.3 dB. A multi-bit quantizer is the way past it.
+     - Not covered yet: the model is not built. The rows sndr_fast and sndr_slow stand in signoff/pending.
+   * - R2
+     - INT1 misses 55 ns at the slow corner when a DAC step first kicks its output the wrong way.
+     - high
+     - INT1 is sized for at least 230 uS and 30 uA of slew per side at the slow corner.
+     - The settle row at every corner, with a 2 FS step and the phases from clkgen.
+   * - R3
+     - Mid-rail switches have a dead band at the slow corner, and the comparator's input pair starts near
+       threshold when its common mode is 0.6 V.
+     - high
+     - Every mid-rail switch is sized for at most 10 kOhm over 0.45 to 0.75 V at the slow corner. The adder
+       resets the comparator side to VCMC of about 0.9 V.
+     - ``make sweeps`` records switch on-resistance and comparator decision time at the slow corner under
+       runs/. The convert_corners row at the slow corner.
+   * - R4
+     - Logic state survives power-down, so RUN and VALID can rise early at the next wake-up.
+     - high
+     - EN low resets every flop asynchronously. The integrators are held clear unless both RUN and EN are
+       high.
+     - The clear gating is in int1 and int2 now and is exercised by every whole-modulator bench. The logic
+       rows are not covered yet: the logic is not built.
+   * - R5
+     - A speed change while running can collapse the bias, and a start-up kicked by the EN edge never
+       restarts it.
+     - medium
+     - SLOW is latched at EN's rise. The bias legs are switched in their drains, and the start-up senses the
+       zero-current state.
+     - The startup row from the zero-current state with mismatch, and the wake rows, each entered from the
+       other speed at every corner.
+   * - R6
+     - The phase timeline was worked at one corner and left out the latch-to-DAC delay.
+     - medium
+     - Gaps are set at the slow corner, and the window counts the later of the delayed phase and the DAC
+       driver.
+     - The settle bench prints the window it measures from clkgen's phases beside the settling time, at
+       every corner.
+   * - R7
+     - Whole-modulator transients cost more CPU time than one CI run allows if the logic is simulated as
+       transistors.
+     - medium
+     - The logic joins whole-circuit runs through d_cosim. Seconds per clock are measured and recorded.
+     - ``make seconds`` runs 20 clocks of the whole netlist. CI prints the time of each stage.
+   * - R8
+     - Thermal noise was quoted at 27 C with nominal capacitors. At the fast corner it gives 72.2 dB.
+     - low
+     - The fast-corner figure is quoted, and other errors must stay 74 dB below the signal there.
+     - Not covered yet: the model, which carries the kT/C estimate of each corner, is not built.
+   * - R9
+     - The wake bench started from a short sleep, with the floating OTA outputs, summing nodes and CMFB
+       nodes still near their working voltages. After a long sleep they leak to a rail, and the common-mode
+       charge on Ci1 can leave the PMOS pair off.
+     - high
+     - The clear state holds the summing nodes at VCMI and shorts the outputs, so both the differential and
+       the common-mode charge are set at each wake-up.
+     - The wake bench runs three cases at every corner: a short sleep after converting in the other speed,
+       and a long sleep with every floating node forced to ground and then to the supply. The row takes the
+       slowest.
+   * - R10
+     - DATA has no stated width or code. A positive overload gives +32768, which a 16-bit two's complement
+       word reads as -32768.
+     - medium
+     - DATA is a 17-bit two's complement word with +/-32768 as full scale.
+     - Not covered yet: the logic is not built. Its bench must check all-ones and all-zeros bitstreams.

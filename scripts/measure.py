@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+"""Bitstream and wake-up measurements"""
+
+import argparse
+import sys
+
+import numpy as np
+
+CONVERT_CLOCKS = 256
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file into time and one array per named vector."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+
+    # wrdata writes a time column before every vector
+    if table.shape[1] != 2 * len(names) or table.shape[0] < 2:
+        raise MeasureError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows, expected {2 * len(names)} columns")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds values that are not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path} has time running backwards")
+    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def rising_edges(time, wave, threshold):
+    """Times at which the wave crosses the threshold upwards, interpolated."""
+    above = wave > threshold
+    starts = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - wave[starts]) / (wave[starts + 1] - wave[starts])
+    return time[starts] + fraction * (time[starts + 1] - time[starts])
+
+
+def triangular_weights(count):
+    """Weights 1, 2, ... up to the middle and back down, as a sinc2 filter of the bitstream."""
+    index = np.arange(count)
+    return np.minimum(index + 1, count - index).astype(float)
+
+
+def triangular_mean(bits):
+    """Weighted mean of a bitstream, with a bit of 1 worth +1 FS and a bit of 0 worth -1 FS."""
+    bits = np.asarray(bits)
+    if bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("a bitstream holds only zeros and ones, and at least one bit")
+    weights = triangular_weights(bits.size)
+    return float(np.sum(weights * (2.0 * bits - 1.0)) / np.sum(weights))
+
+
+def sample_bits(time, clock, run, bits, supply, count=CONVERT_CLOCKS):
+    """The first count decisions after RUN rises. Each is made at a falling clock edge and read at the next rising one."""
+    threshold = supply / 2
+    run_edges = rising_edges(time, run, threshold)
+    if run_edges.size == 0:
+        raise MeasureError("RUN never rises")
+    falls = rising_edges(time, -clock, -threshold)
+    falls = falls[falls > run_edges[0]][:count]
+    rises = rising_edges(time, clock, threshold)
+    following = np.searchsorted(rises, falls)
+    following = following[following < rises.size]
+    if following.size < count:
+        raise MeasureError(f"only {following.size} decisions after RUN, {count} needed")
+    levels = np.interp(rises[following], time, bits)
+    if np.any(np.abs(levels - threshold) < 0.1 * supply):
+        raise MeasureError("the bit is between levels at a clock edge")
+    return (levels > threshold).astype(int)
+
+
+def last_exit(time, wave, final, band, start):
+    """Time after start at which the wave last leaves final +/- band, or start if it never does."""
+    after = time >= start
+    outside = np.abs(wave - final) > band
+    outside &= after
+    if not np.any(after):
+        raise MeasureError("no samples after the start")
+    if not np.any(outside):
+        return start
+    last = np.nonzero(outside)[0][-1]
+    if last == time.size - 1:
+        raise MeasureError("the wave is still outside its band at the end of the run")
+    return time[last + 1]
+
+
+def settle_after(time, wave, start, band, relative=False, tail=0.1):
+    """Settling time after start into a band around the mean of the last tail of the run."""
+    end = time[-1]
+    window = time >= end - tail * (end - start)
+    final = float(np.mean(wave[window]))
+    width = band * abs(final) if relative else band
+    if relative and final == 0:
+        raise MeasureError("a relative band around zero")
+    return last_exit(time, wave, final, width, start) - start
+
+
+def command_dc(arguments):
+    time, waves = read_wrdata(arguments.file, ["clk", "run", "bs"])
+    bits = sample_bits(time, waves["clk"], waves["run"], waves["bs"], arguments.supply)
+    mean = triangular_mean(bits)
+    print(f"mean_fs = {mean:.6f}")
+    print(f"error_fs = {abs(mean - arguments.expect):.6f}")
+
+
+def wake_times(time, waves, supply):
+    """Seconds from the last EN edge until each bias current is within 2% and each common mode within 20 mV."""
+    en_edges = rising_edges(time, waves["en"], supply / 2)
+    if en_edges.size == 0:
+        raise MeasureError("EN never rises")
+    start = en_edges[-1]
+    return {
+        "ib1": settle_after(time, waves["ib1"], start, 0.02, relative=True),
+        "ib2": settle_after(time, waves["ib2"], start, 0.02, relative=True),
+        "cm1": settle_after(time, waves["cm1"], start, 0.02),
+        "cm2": settle_after(time, waves["cm2"], start, 0.02),
+    }
+
+
+def command_wake(arguments):
+    for path in arguments.files:
+        time, waves = read_wrdata(path, ["en", "ib1", "ib2", "cm1", "cm2"])
+        times = wake_times(time, waves, arguments.supply)
+        print(f"case {path}: " + ", ".join(f"{name} {seconds * 1e6:.3f} us" for name, seconds in times.items()))
+        print(f"t_us = {max(times.values()) * 1e6:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    dc = commands.add_parser("dc", help="triangular-weighted mean of the bitstream after RUN")
+    dc.add_argument("file")
+    dc.add_argument("--supply", type=float, required=True)
+    dc.add_argument("--expect", type=float, default=0.3)
+    dc.set_defaults(run=command_dc)
+    wake = commands.add_parser("wake", help="time from EN to bias currents and output common modes settled")
+    wake.add_argument("files", nargs="+")
+    wake.add_argument("--supply", type=float, required=True)
+    wake.set_defaults(run=command_wake)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,72 @@
+* First integrator
+* Samples the input on Cs1 in p1 and integrates in p2, with the single-bit DAC on Cs1's bottom plates and
+* the resonator capacitor Cr, which samples x2 in p1 and dumps it crosswise into the same summing nodes.
+
+.subckt int1 AVDD AVSS DVDD DVSS INP INN VREFP VREFN VCMI VCM BS BSB X2P X2N
++ P1 P1B P1D P1DB P2 P2B P2D P2DB RUN EN IB X1P X1N
+
+* amplifier and common-mode feedback
+xota AVDD AVSS VGP VGN X1P X1N CMC VBCM IB EN ota s=4
+xcmfb AVDD AVSS X1P X1N VCM VBCM CMC P2 P2B P1 P1B cmfb s=4
+
+* integrating capacitors, 80 units of 25 fF
+xcip VGN X1P cap_cmim w=4.03u l=4.03u m=80
+xcin VGP X1N cap_cmim w=4.03u l=4.03u m=80
+
+* sampling capacitors, 20 units
+xcsp TOPP BOTP cap_cmim w=4.03u l=4.03u m=20
+xcsn TOPN BOTN cap_cmim w=4.03u l=4.03u m=20
+
+* input switches, bottom plate, delayed phase
+xsip INP BOTP P1D P1DB AVDD AVSS tgate wn=6u wp=6u ngn=2 ngp=2
+xsin INN BOTN P1D P1DB AVDD AVSS tgate wn=6u wp=6u ngn=2 ngp=2
+
+* top plates to VCMI in p1, to the summing nodes in p2
+xmtp1 TOPP P1 VCMI AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmtn1 TOPN P1 VCMI AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmtp2 TOPP P2 VGN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmtn2 TOPN P2 VGP AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+
+* DAC drive: SELP in p2d with BS high, SELN with BS low
+xnselp SELPB P2D BS DVDD DVSS sg13g2_nand2_1
+xiselp SELP SELPB DVDD DVSS sg13g2_inv_1
+xnseln SELNB P2D BSB DVDD DVSS sg13g2_nand2_1
+xiseln SELN SELNB DVDD DVSS sg13g2_inv_1
+
+* DAC: BS high puts VREFP on the P plate and VREFN on the N plate
+xmrpp BOTP SELPB VREFP AVDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+xmrnn BOTN SELP VREFN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmrpn BOTP SELN VREFN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmrnp BOTN SELNB VREFP AVDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+
+* resonator: Cr samples x2 crosswise in p1 and returns to VCM in p2
+xcrp RTOPP RBOTP cap_cmim w=4.03u l=4.03u m=1
+xcrn RTOPN RBOTN cap_cmim w=4.03u l=4.03u m=1
+xsrbp X2N RBOTP P1D P1DB AVDD AVSS tgate wn=0.5u wp=0.5u ngn=1 ngp=1
+xsrbn X2P RBOTN P1D P1DB AVDD AVSS tgate wn=0.5u wp=0.5u ngn=1 ngp=1
+xsrmp VCM RBOTP P2D P2DB AVDD AVSS tgate wn=0.5u wp=0.5u ngn=1 ngp=1
+xsrmn VCM RBOTN P2D P2DB AVDD AVSS tgate wn=0.5u wp=0.5u ngn=1 ngp=1
+xmrtp1 RTOPP P1 VCMI AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmrtn1 RTOPN P1 VCMI AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmrtp2 RTOPP P2 VGN AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmrtn2 RTOPN P2 VGP AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+
+* clear: unless RUN and EN, hold the summing nodes at VCMI and short the outputs
+xnclr CLRB RUN EN DVDD DVSS sg13g2_nand2_1
+xiclr CLR CLRB DVDD DVSS sg13g2_inv_1
+xmcgp VGP CLR VCMI AVSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmcgn VGN CLR VCMI AVSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xscx X1P X1N CLR CLRB AVDD AVSS tgate wn=1u wp=1u ngn=1 ngp=1
+
+* estimated wire loads
+xwgp VGP AVSS cparasitic c=8f
+xwgn VGN AVSS cparasitic c=8f
+xwxp X1P AVSS cparasitic c=15f
+xwxn X1N AVSS cparasitic c=15f
+xwtp TOPP AVSS cparasitic c=5f
+xwtn TOPN AVSS cparasitic c=5f
+xwbp BOTP AVSS cparasitic c=8f
+xwbn BOTN AVSS cparasitic c=8f
+xwrp RTOPP AVSS cparasitic c=2f
+xwrn RTOPN AVSS cparasitic c=2f
+.ends int1

@@ -1,0 +1,46 @@
+* Second integrator
+* Samples x1 on Cs2 in p2, while the first integrator settles, and integrates it in p1, so it does not delay.
+
+.subckt int2 AVDD AVSS DVDD DVSS X1P X1N VCMI VCM P1 P1B P1D P1DB P2 P2B P2D P2DB RUN EN IB X2P X2N
+
+* amplifier and common-mode feedback, a quarter of the first
+xota AVDD AVSS VGP VGN X2P X2N CMC VBCM IB EN ota s=1
+xcmfb AVDD AVSS X2P X2N VCM VBCM CMC P1 P1B P2 P2B cmfb s=1
+
+* integrating capacitors, 16 units of 25 fF
+xcip VGN X2P cap_cmim w=4.03u l=4.03u m=16
+xcin VGP X2N cap_cmim w=4.03u l=4.03u m=16
+
+* sampling capacitors, 4 units
+xcsp TOPP BOTP cap_cmim w=4.03u l=4.03u m=4
+xcsn TOPN BOTN cap_cmim w=4.03u l=4.03u m=4
+
+* bottom plates follow x1 in p2 and return to VCM in p1
+xsxp X1P BOTP P2D P2DB AVDD AVSS tgate wn=1u wp=1u ngn=1 ngp=1
+xsxn X1N BOTN P2D P2DB AVDD AVSS tgate wn=1u wp=1u ngn=1 ngp=1
+xsmp VCM BOTP P1D P1DB AVDD AVSS tgate wn=1u wp=1u ngn=1 ngp=1
+xsmn VCM BOTN P1D P1DB AVDD AVSS tgate wn=1u wp=1u ngn=1 ngp=1
+
+* top plates to VCMI in p2, to the summing nodes in p1
+xmtp2 TOPP P2 VCMI AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmtn2 TOPN P2 VCMI AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmtp1 TOPP P1 VGN AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmtn1 TOPN P1 VGP AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+
+* clear: unless RUN and EN, hold the summing nodes at VCMI and short the outputs
+xnclr CLRB RUN EN DVDD DVSS sg13g2_nand2_1
+xiclr CLR CLRB DVDD DVSS sg13g2_inv_1
+xmcgp VGP CLR VCMI AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmcgn VGN CLR VCMI AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xscx X2P X2N CLR CLRB AVDD AVSS tgate wn=0.5u wp=0.5u ngn=1 ngp=1
+
+* estimated wire loads
+xwgp VGP AVSS cparasitic c=4f
+xwgn VGN AVSS cparasitic c=4f
+xwxp X2P AVSS cparasitic c=15f
+xwxn X2N AVSS cparasitic c=15f
+xwtp TOPP AVSS cparasitic c=3f
+xwtn TOPN AVSS cparasitic c=3f
+xwbp BOTP AVSS cparasitic c=4f
+xwbn BOTN AVSS cparasitic c=4f
+.ends int2

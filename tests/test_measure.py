@@ -1,0 +1,146 @@
+"""Bitstream and wake-up measurements"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import measure  # noqa: E402
+
+
+def first_order_bits(level, count):
+    """A first-order modulator's bitstream for a DC level in FS."""
+    state, bits = 0.0, []
+    for _ in range(count):
+        bit = 1 if state >= 0 else 0
+        bits.append(bit)
+        state += level - (2 * bit - 1)
+    return np.array(bits)
+
+
+def write_wrdata(path, time, columns):
+    table = np.column_stack([part for column in columns for part in (time, column)])
+    np.savetxt(path, table)
+
+
+def test_triangular_mean_of_constant_streams():
+    print("checking all-ones and all-zeros streams")
+    assert measure.triangular_mean(np.ones(256, int)) == pytest.approx(1.0)
+    assert measure.triangular_mean(np.zeros(256, int)) == pytest.approx(-1.0)
+
+
+def test_triangular_mean_of_a_known_level():
+    print("checking a first-order stream at +0.3 FS and its complement")
+    bits = first_order_bits(0.3, 256)
+    assert measure.triangular_mean(bits) == pytest.approx(0.3, abs=0.005)
+    assert measure.triangular_mean(1 - bits) == pytest.approx(-0.3, abs=0.005)
+
+
+def test_triangular_weights_are_symmetric_and_peak_in_the_middle():
+    weights = measure.triangular_weights(256)
+    assert weights[0] == 1 and weights[-1] == 1
+    assert weights.max() == 128
+    assert np.array_equal(weights, weights[::-1])
+
+
+def test_triangular_mean_rejects_garbage():
+    with pytest.raises(measure.MeasureError):
+        measure.triangular_mean([])
+    with pytest.raises(measure.MeasureError):
+        measure.triangular_mean([0, 1, 2])
+
+
+def clocked_waves(bits, period=125e-9, supply=1.2, run_clock=3):
+    """Clock, RUN and a bit that changes at each falling clock edge, sampled every period/50."""
+    clocks = run_clock + len(bits) + 3
+    time = np.arange(0, clocks * period, period / 50)
+    phase = (time % period) / period
+    clock = np.where(phase < 0.5, supply, 0.0)
+    run = np.where(time >= run_clock * period + 1e-12, supply, 0.0)
+
+    # the decision of clock k appears at its falling edge, and the first one after RUN is bits[0]
+    index = np.floor(time / period - 0.5).astype(int) - run_clock
+    level = np.where((index >= 0) & (index < len(bits)), np.take(bits, np.clip(index, 0, len(bits) - 1)), 0)
+    return time, clock, run, level * supply
+
+
+def test_sample_bits_reads_the_decisions_after_run():
+    print("checking that sampling recovers a known stream")
+    bits = first_order_bits(0.3, 260)
+    time, clock, run, level = clocked_waves(bits)
+    sampled = measure.sample_bits(time, clock, run, level, 1.2, count=256)
+    assert np.array_equal(sampled, bits[:256])
+
+
+def test_sample_bits_needs_enough_clocks():
+    bits = first_order_bits(0.3, 100)
+    time, clock, run, level = clocked_waves(bits)
+    with pytest.raises(measure.MeasureError):
+        measure.sample_bits(time, clock, run, level, 1.2, count=256)
+
+
+def test_dc_command_prints_error(tmp_path, capsys):
+    bits = first_order_bits(0.3, 260)
+    time, clock, run, level = clocked_waves(bits)
+    path = tmp_path / "bits.txt"
+    write_wrdata(path, time, [clock, run, level])
+    assert measure.main(["dc", str(path), "--supply", "1.2"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["mean_fs"]) == pytest.approx(0.3, abs=0.005)
+    assert float(printed["error_fs"]) < 0.005
+
+
+def test_dc_command_fails_on_garbled_or_missing_files(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 2\n3 4\n")
+    assert measure.main(["dc", str(garbled), "--supply", "1.2"]) == 1
+    assert measure.main(["dc", str(tmp_path / "absent.txt"), "--supply", "1.2"]) == 1
+    short = tmp_path / "short.txt"
+    write_wrdata(short, np.linspace(0, 1e-6, 10), [np.zeros(10), np.zeros(10)])
+    assert measure.main(["dc", str(short), "--supply", "1.2"]) == 1
+
+
+def wake_waves(tau_current, tau_common, supply=1.2):
+    time = np.linspace(0, 20e-6, 20001)
+    start = 2e-6
+    after = np.clip(time - start, 0, None)
+    en = np.where(time >= start, supply, 0.0)
+    current = np.where(time >= start, 10e-6 * (1 - np.exp(-after / tau_current)), 0.0)
+    common = 0.6 - 0.6 * np.exp(-after / tau_common)
+    return time, {"en": en, "ib1": current, "ib2": current / 4, "cm1": common, "cm2": common}
+
+
+def test_wake_times_follow_known_time_constants():
+    print("checking wake times against exponential settling")
+    time, waves = wake_waves(0.5e-6, 0.3e-6)
+    times = measure.wake_times(time, waves, 1.2)
+    assert times["ib1"] == pytest.approx(0.5e-6 * np.log(1 / 0.02), rel=0.02)
+    assert times["cm1"] == pytest.approx(0.3e-6 * np.log(0.6 / 0.02), rel=0.02)
+
+
+@pytest.mark.parametrize("tau_current, tau_common", [(1e-6, 0.2e-6), (0.2e-6, 1e-6)])
+def test_wake_command_prints_the_slower_of_current_and_common_mode(tmp_path, capsys, tau_current, tau_common):
+    time, waves = wake_waves(tau_current, tau_common)
+    path = tmp_path / "wake.txt"
+    write_wrdata(path, time, [waves[name] for name in ("en", "ib1", "ib2", "cm1", "cm2")])
+    assert measure.main(["wake", str(path), "--supply", "1.2"]) == 0
+    printed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("t_us")]
+    expected = max(tau_current * np.log(1 / 0.02), tau_common * np.log(0.6 / 0.02)) * 1e6
+    assert float(printed[0].split(" = ")[1]) == pytest.approx(expected, rel=0.02)
+
+
+def test_wake_fails_when_still_moving_at_the_end():
+    time = np.linspace(0, 10e-6, 1001)
+    ramp = np.where(time > 1e-6, time * 1e5, 0.0)
+    waves = {"en": np.where(time > 1e-6, 1.2, 0.0), "ib1": ramp + 1e-6, "ib2": ramp + 1e-6, "cm1": np.sin(time * 1e7), "cm2": ramp}
+    with pytest.raises(measure.MeasureError):
+        measure.wake_times(time, waves, 1.2)
+
+
+def test_wake_fails_without_an_enable_edge():
+    time, waves = wake_waves(0.5e-6, 0.3e-6)
+    waves["en"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_times(time, waves, 1.2)
