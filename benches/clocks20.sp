@@ -8,7 +8,7 @@ pecan-notch twenty clocks, for the simulator's speed
 .param nwake=2
 
 .save v(bs)
-.tran {tclk/100} {ten + 20*tclk}
+.tran {tclk/20} {ten + 20*tclk}
 
 .control
 set num_threads=1

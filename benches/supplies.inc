@@ -4,16 +4,21 @@
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 
-* reference and common mode through their source resistance
+* reference and common mode through their source resistance and decoupling
 vrp refp 0 {vrefp}
 rrp refp vrefp 20
+crp vrefp 0 10p
 vrn refn 0 {vrefn}
 rrn refn vrefn 20
+crn vrefn 0 10p
 vcmref cmref 0 {vcm}
 rcm cmref vcm 20
+ccm vcm 0 10p
 
-* differential DC input
+* differential DC input through a source impedance
 vinp inps 0 {vcm + vin/2}
 rinp inps inp 100
+cinp inp 0 1p
 vinn inns 0 {vcm - vin/2}
 rinn inns inn 100
+cinn inn 0 1p

@@ -48,8 +48,8 @@ rslow slows slowq 50
 .ic v(xdut.xint1.vgp)={vforce} v(xdut.xint1.vgn)={vforce} v(xdut.xint2.vgp)={vforce} v(xdut.xint2.vgn)={vforce}
 .ic v(xdut.xint1.cmc)={vforce} v(xdut.xint2.cmc)={vforce}
 
-.save v(en) i(xdut.vib1) i(xdut.vib2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-.tran {tclk/100} {tstop}
+.save v(en) i(v.xdut.vib1) i(v.xdut.vib2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.tran {tclk/20} {tstop}
 
 .control
 set num_threads=1
@@ -62,8 +62,8 @@ while case < 3
     reset
   end
   run
-  let ib1 = -i(xdut.vib1)
-  let ib2 = -i(xdut.vib2)
+  let ib1 = -i(v.xdut.vib1)
+  let ib2 = -i(v.xdut.vib2)
   let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2
   let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2
   wrdata wake_case$&case.txt v(en) ib1 ib2 cm1 cm2

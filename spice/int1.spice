@@ -52,8 +52,8 @@ xmrtp2 RTOPP P2 VGN AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xmrtn2 RTOPN P2 VGP AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * clear: unless RUN and EN, hold the summing nodes at VCMI and short the outputs
-xnclr CLRB RUN EN DVDD DVSS sg13g2_nand2_1
-xiclr CLR CLRB DVDD DVSS sg13g2_inv_1
+xnclr CLR RUN EN DVDD DVSS sg13g2_nand2_1
+xiclr CLRB CLR DVDD DVSS sg13g2_inv_1
 xmcgp VGP CLR VCMI AVSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmcgn VGN CLR VCMI AVSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xscx X1P X1N CLR CLRB AVDD AVSS tgate wn=1u wp=1u ngn=1 ngp=1

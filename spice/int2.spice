@@ -28,8 +28,8 @@ xmtp1 TOPP P1 VGN AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xmtn1 TOPN P1 VGP AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * clear: unless RUN and EN, hold the summing nodes at VCMI and short the outputs
-xnclr CLRB RUN EN DVDD DVSS sg13g2_nand2_1
-xiclr CLR CLRB DVDD DVSS sg13g2_inv_1
+xnclr CLR RUN EN DVDD DVSS sg13g2_nand2_1
+xiclr CLRB CLR DVDD DVSS sg13g2_inv_1
 xmcgp VGP CLR VCMI AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xmcgn VGN CLR VCMI AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xscx X2P X2N CLR CLRB AVDD AVSS tgate wn=0.5u wp=0.5u ngn=1 ngp=1

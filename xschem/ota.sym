@@ -1,0 +1,45 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname s=@s"
+template="name=x1 s=4"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -60 -60 60 {}
+L 4 60 -60 60 60 {}
+B 5 -22.5 -82.5 -17.5 -77.5 {name=AVDD dir=inout}
+L 4 -20 -80 -20 -60 {}
+T {AVDD} -17 -58 0 0 0.15 0.15 {}
+B 5 -22.5 77.5 -17.5 82.5 {name=AVSS dir=inout}
+L 4 -20 80 -20 60 {}
+T {AVSS} -17 46 0 0 0.15 0.15 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=INP dir=in}
+L 4 -80 -40 -60 -40 {}
+T {INP} -55 -46 0 0 0.15 0.15 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=INN dir=in}
+L 4 -80 -20 -60 -20 {}
+T {INN} -55 -26 0 0 0.15 0.15 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=OUTP dir=out}
+L 4 60 -40 80 -40 {}
+T {OUTP} 55 -46 0 1 0.15 0.15 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=OUTN dir=out}
+L 4 60 -20 80 -20 {}
+T {OUTN} 55 -26 0 1 0.15 0.15 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=CMC dir=in}
+L 4 -80 0 -60 0 {}
+T {CMC} -55 -6 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=VBCM dir=out}
+L 4 60 0 80 0 {}
+T {VBCM} 55 -6 0 1 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=IB dir=inout}
+L 4 -80 20 -60 20 {}
+T {IB} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=EN dir=in}
+L 4 -80 40 -60 40 {}
+T {EN} -55 34 0 0 0.15 0.15 {}
+T {@symname} -50 -100 0 0 0.2 0.2 {}
+T {@name} -50 84 0 0 0.2 0.2 {}
