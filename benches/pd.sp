@@ -3,22 +3,26 @@ pecan-notch power-down current
 .param vin={0.3*(vrefp - vrefn)}
 .include modulator.inc
 
-* clock held low, EN and RUN low
-vclk clks 0 0
-rclk clks clk 50
-ven ens 0 0
+* enabled for twelve clocks so that the latch holds a decision, then EN low and the clock held low
+.param tclk=125n
+.param toff={12*tclk + 1n}
+vclk ckrs 0 pulse(0 {vdd} 0 100p 100p {tclk/2 - 100p} {tclk})
+rclk ckrs ckr 1k
+bclk clks 0 v = time < toff ? v(ckr) : 0
+rclks clks clk 50
+ven ens 0 pwl(0 0 {2*tclk} 0 {2*tclk + 100p} {vdd} {toff} {vdd} {toff + 100p} 0)
 ren ens en 50
 vrun runs 0 0
 rrun runs run 50
 vslow slows 0 0
 rslow slows slowq 50
 
-.save i(vavdd) i(vdvdd)
-.tran 2n 4u
+.save i(vavdd) i(vdvdd) v(bs)
+.tran 5n 5u
 
 * a transient, since a failed operating point would fall back to one silently
-.meas tran iavdd avg i(vavdd) from=3u to=4u
-.meas tran idvdd avg i(vdvdd) from=3u to=4u
+.meas tran iavdd avg i(vavdd) from=4u to=5u
+.meas tran idvdd avg i(vdvdd) from=4u to=5u
 .meas tran iavdd_ua param='-iavdd*1e6'
 .meas tran idvdd_ua param='-idvdd*1e6'
 

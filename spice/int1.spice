@@ -17,9 +17,9 @@ xcin VGP X1N cap_cmim w=4.03u l=4.03u m=80
 xcsp TOPP BOTP cap_cmim w=4.03u l=4.03u m=20
 xcsn TOPN BOTN cap_cmim w=4.03u l=4.03u m=20
 
-* input switches, bottom plate, delayed phase
-xsip INP BOTP P1D P1DB AVDD AVSS tgate wn=6u wp=6u ngn=2 ngp=2
-xsin INN BOTN P1D P1DB AVDD AVSS tgate wn=6u wp=6u ngn=2 ngp=2
+* input switches, bottom plate, delayed phase: 7 kOhm at the slow corner over 0.45 to 0.75 V
+xsip INP BOTP P1D P1DB AVDD AVSS tgate wn=20u wp=20u ngn=10 ngp=10
+xsin INN BOTN P1D P1DB AVDD AVSS tgate wn=20u wp=20u ngn=10 ngp=10
 
 * top plates to VCMI in p1, to the summing nodes in p2
 xmtp1 TOPP P1 VCMI AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
@@ -33,19 +33,20 @@ xiselp SELP SELPB DVDD DVSS sg13g2_inv_1
 xnseln SELNB P2D BSB DVDD DVSS sg13g2_nand2_1
 xiseln SELN SELNB DVDD DVSS sg13g2_inv_1
 
-* DAC: BS high puts VREFP on the P plate and VREFN on the N plate
+* DAC: BS high puts VREFP on the P plate and VREFN on the N plate, each about 1 kOhm at the slow corner
 xmrpp BOTP SELPB VREFP AVDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 xmrnn BOTN SELP VREFN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xmrpn BOTP SELN VREFN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xmrnp BOTN SELNB VREFP AVDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 
 * resonator: Cr samples x2 crosswise in p1 and returns to VCM in p2
+* The 4u gates give 35 kOhm at the slow corner, a 0.9 ns time constant on 25 fF.
 xcrp RTOPP RBOTP cap_cmim w=4.03u l=4.03u m=1
 xcrn RTOPN RBOTN cap_cmim w=4.03u l=4.03u m=1
-xsrbp X2N RBOTP P1D P1DB AVDD AVSS tgate wn=0.5u wp=0.5u ngn=1 ngp=1
-xsrbn X2P RBOTN P1D P1DB AVDD AVSS tgate wn=0.5u wp=0.5u ngn=1 ngp=1
-xsrmp VCM RBOTP P2D P2DB AVDD AVSS tgate wn=0.5u wp=0.5u ngn=1 ngp=1
-xsrmn VCM RBOTN P2D P2DB AVDD AVSS tgate wn=0.5u wp=0.5u ngn=1 ngp=1
+xsrbp X2N RBOTP P1D P1DB AVDD AVSS tgate wn=4u wp=4u ngn=2 ngp=2
+xsrbn X2P RBOTN P1D P1DB AVDD AVSS tgate wn=4u wp=4u ngn=2 ngp=2
+xsrmp VCM RBOTP P2D P2DB AVDD AVSS tgate wn=4u wp=4u ngn=2 ngp=2
+xsrmn VCM RBOTN P2D P2DB AVDD AVSS tgate wn=4u wp=4u ngn=2 ngp=2
 xmrtp1 RTOPP P1 VCMI AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xmrtn1 RTOPN P1 VCMI AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xmrtp2 RTOPP P2 VGN AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1

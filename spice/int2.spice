@@ -15,11 +15,11 @@ xcin VGP X2N cap_cmim w=4.03u l=4.03u m=16
 xcsp TOPP BOTP cap_cmim w=4.03u l=4.03u m=4
 xcsn TOPN BOTN cap_cmim w=4.03u l=4.03u m=4
 
-* bottom plates follow x1 in p2 and return to VCM in p1
-xsxp X1P BOTP P2D P2DB AVDD AVSS tgate wn=1u wp=1u ngn=1 ngp=1
-xsxn X1N BOTN P2D P2DB AVDD AVSS tgate wn=1u wp=1u ngn=1 ngp=1
-xsmp VCM BOTP P1D P1DB AVDD AVSS tgate wn=1u wp=1u ngn=1 ngp=1
-xsmn VCM BOTN P1D P1DB AVDD AVSS tgate wn=1u wp=1u ngn=1 ngp=1
+* bottom plates follow x1 in p2 and return to VCM in p1, 9 kOhm at the slow corner
+xsxp X1P BOTP P2D P2DB AVDD AVSS tgate wn=16u wp=16u ngn=8 ngp=8
+xsxn X1N BOTN P2D P2DB AVDD AVSS tgate wn=16u wp=16u ngn=8 ngp=8
+xsmp VCM BOTP P1D P1DB AVDD AVSS tgate wn=16u wp=16u ngn=8 ngp=8
+xsmn VCM BOTN P1D P1DB AVDD AVSS tgate wn=16u wp=16u ngn=8 ngp=8
 
 * top plates to VCMI in p2, to the summing nodes in p1
 xmtp2 TOPP P2 VCMI AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
