@@ -41,12 +41,10 @@ check: test pending signoff
 sweeps: ron decision
 
 ron: netlists
-	@mkdir -p runs
-	$(SIM) ron --corner slow -j 1 | tee runs/ron_slow.txt
+	scripts/record_run.sh ron slow runs/ron_slow.txt
 
 decision: netlists
-	@mkdir -p runs
-	$(SIM) decision --corner slow -j 1 | tee runs/decision_slow.txt
+	scripts/record_run.sh decision slow runs/decision_slow.txt
 
 # seconds per clock of the whole netlist, 20 clocks in fast mode
 seconds: netlists

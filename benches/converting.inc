@@ -6,6 +6,10 @@
 .param ten={2*tclk}
 .param trun={ten + nwake*tclk + 0.2n}
 
+* Cap the step at a fiftieth of a slow clock: with twentieth-clock steps ngspice stopped at a slow-mode
+* clock edge with 'timestep too small' at the reference nodes.
+.param tmax={slow==1 ? tclk/50 : tclk/20}
+
 .include modulator.inc
 
 * clock, high first, 100 ps edges

@@ -6,7 +6,7 @@ pecan-notch converting +0.3 FS DC
 .param tstop={trun + 260*tclk}
 
 .save v(clk) v(run) v(bs)
-.tran {tclk/20} {tstop}
+.tran {tclk/20} {tstop} 0 {tmax}
 
 .control
 set num_threads=1

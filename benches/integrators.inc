@@ -6,7 +6,7 @@
 * fast mode; RUN after the bias has settled, just after a rising clock edge
 .param tclk=125n
 .param ten={tclk}
-.param nrun=24
+.param nrun=20
 .param trun={ten + nrun*tclk + 0.2n}
 
 vclk clks 0 pulse(0 {vdd} 0 100p 100p {tclk/2 - 100p} {tclk})

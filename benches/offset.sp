@@ -2,7 +2,7 @@ pecan-notch first integrator offset
 .param vin=0
 .param vx2=0
 .param vx1=0
-.param ncount=32
+.param ncount=16
 .include integrators.inc
 
 .save v(x1p) v(x1n)

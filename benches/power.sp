@@ -7,7 +7,7 @@ pecan-notch supply power while converting
 .param tto={tfrom + 32*tclk}
 
 .save i(vavdd) i(vdvdd) v(avdd) v(dvdd) v(bs)
-.tran {tclk/20} {tto}
+.tran {tclk/20} {tto} 0 {tmax}
 
 * mean power over 32 clocks of conversion
 .meas tran iavdd avg i(vavdd) from={tfrom} to={tto}

@@ -47,9 +47,13 @@ rslow slows slowq 50
 .ic v(xdut.x1p)={vforce} v(xdut.x1n)={vforce} v(xdut.x2p)={vforce} v(xdut.x2n)={vforce}
 .ic v(xdut.xint1.vgp)={vforce} v(xdut.xint1.vgn)={vforce} v(xdut.xint2.vgp)={vforce} v(xdut.xint2.vgn)={vforce}
 .ic v(xdut.xint1.cmc)={vforce} v(xdut.xint2.cmc)={vforce}
+.ic v(xdut.xint1.xcmfb.tp)={vforce} v(xdut.xint1.xcmfb.bp)={vforce} v(xdut.xint1.xcmfb.tn)={vforce} v(xdut.xint1.xcmfb.bn)={vforce}
+.ic v(xdut.xint2.xcmfb.tp)={vforce} v(xdut.xint2.xcmfb.bp)={vforce} v(xdut.xint2.xcmfb.tn)={vforce} v(xdut.xint2.xcmfb.bn)={vforce}
 
 .save v(en) i(v.xdut.vib1) i(v.xdut.vib2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-.tran {tclk/20} {tstop}
+* step capped as in converting.inc
+.param tmax={slow==1 ? tclk/50 : tclk/20}
+.tran {tclk/20} {tstop} 0 {tmax}
 
 .control
 set num_threads=1

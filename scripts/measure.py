@@ -55,7 +55,11 @@ def triangular_mean(bits):
 
 
 def sample_bits(time, clock, run, bits, supply, count=CONVERT_CLOCKS):
-    """The first count decisions after RUN rises. Each is made at a falling clock edge and read at the next rising one."""
+    """The first count decisions after RUN rises, each read in the middle of the low clock phase that follows it.
+
+    A decision is made at a falling clock edge, and the DAC reads it while the clock is low, so that is where
+    it is read here too.
+    """
     threshold = supply / 2
     run_edges = rising_edges(time, run, threshold)
     if run_edges.size == 0:
@@ -64,12 +68,12 @@ def sample_bits(time, clock, run, bits, supply, count=CONVERT_CLOCKS):
     falls = falls[falls > run_edges[0]][:count]
     rises = rising_edges(time, clock, threshold)
     following = np.searchsorted(rises, falls)
-    following = following[following < rises.size]
-    if following.size < count:
-        raise MeasureError(f"only {following.size} decisions after RUN, {count} needed")
-    levels = np.interp(rises[following], time, bits)
+    falls, following = falls[following < rises.size], following[following < rises.size]
+    if falls.size < count:
+        raise MeasureError(f"only {falls.size} decisions after RUN, {count} needed")
+    levels = np.interp((falls + rises[following]) / 2, time, bits)
     if np.any(np.abs(levels - threshold) < 0.1 * supply):
-        raise MeasureError("the bit is between levels at a clock edge")
+        raise MeasureError("the bit is between levels in the middle of a low clock phase")
     return (levels > threshold).astype(int)
 
 

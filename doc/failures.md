@@ -18,3 +18,24 @@ Each entry gives what failed, its cause and the fix.
   fault. The planted fault is a clamp driven with the wrong polarity instead. The startup bench now also
   starts the core from its clamped state with the supply already up, which is the state that needs the
   start-up.
+
+## Integration of the modulator
+
+- **Integrators cleared while running.** The NAND of RUN and EN was named CLRB, so the clear switches
+  closed exactly when the loop should run and the first whole-modulator run gave a constant bitstream.
+  The NAND output is the clear itself, and its inverse is CLRB.
+- **Whole-modulator runs took 6.9 s a clock at tt.** About 1,700 Newton iterations a clock on 329
+  transistors, at the kit's 12 us per device and iteration. Whole-modulator decks relax reltol to 1e-3 and
+  step by a twentieth of a clock, which gives about 3 s a clock.
+- **Slow mode stopped with 'timestep too small' at a clock edge.** With twentieth-clock steps ngspice stopped
+  at 34 us, at a rising clock edge, reporting the reference nodes. Decoupling the bench's reference and a
+  larger iteration limit did not help. Capping the step at a fiftieth of a slow clock did.
+- **The comparator's latch can flip as the comparator resets.** In 3 of 283 slow-mode clocks at tt, BS
+  changed at the rising clock edge. The tail and the precharge devices share CLKC, so for a moment both
+  conduct while the winning side precharges, and the losing side can dip far enough to reset the latch. The
+  DAC reads BS only in p2, after the next decision, so the loop is not affected, and the bitstream is read
+  in the middle of p2 for the same reason. The fix, separate tail and precharge clocks, is listed in
+  signoff/pending.
+- **Power-down current of 47 uA from DVDD.** The first power-down bench held the clock low from the start.
+  ngspice's operating point left the comparator's latch metastable at mid-supply, and the DAC gates drew
+  crowbar current. The bench now converts for twelve clocks before it powers down, as the product does.
