@@ -7,15 +7,14 @@ vdd avdd 0 {vdd}
 ven en 0 {vdd}
 vrn vrefn 0 {vrefn}
 vcm vcm 0 {vcm}
-vcmi vcmi 0 0.25
 vpb pb 0 {vdd}
 vpbb pbb 0 0
 vpa pa 0 0
 vpab pab 0 {vdd}
 
-* Bench stimulus standing in for the bias cell until the integrators wire it in
-iba iba 0 {10u/(1+7*slow)}
-ibb ibb 0 {2.5u/(1+7*slow)}
+* bias cell in the speed of the row, feeding both amplifiers and VCMI
+vslow slowq 0 {slow*vdd}
+xbias avdd 0 en slowq iba ibb vcmi vcmc bias
 
 * INT1 in p2 with Cs1 to VREFN, Cr to VCM and Cs2 of INT2 on the output
 * Switches on mid-rail nodes are 6 um wide, near 10 kOhm at the slow corner

@@ -50,7 +50,7 @@ rslow slows slowq 50
 .ic v(xdut.xint1.xcmfb.tp)={vforce} v(xdut.xint1.xcmfb.bp)={vforce} v(xdut.xint1.xcmfb.tn)={vforce} v(xdut.xint1.xcmfb.bn)={vforce}
 .ic v(xdut.xint2.xcmfb.tp)={vforce} v(xdut.xint2.xcmfb.bp)={vforce} v(xdut.xint2.xcmfb.tn)={vforce} v(xdut.xint2.xcmfb.bn)={vforce}
 
-.save v(en) i(v.xdut.vib1) i(v.xdut.vib2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.save v(en) v(clk) i(v.xdut.vib1) i(v.xdut.vib2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 * step capped as in converting.inc
 .param tmax={slow==1 ? tclk/50 : tclk/20}
 .tran {tclk/20} {tstop} 0 {tmax}
@@ -70,7 +70,7 @@ while case < 3
   let ib2 = -i(v.xdut.vib2)
   let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2
   let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2
-  wrdata wake_case$&case.txt v(en) ib1 ib2 cm1 cm2
+  wrdata wake_case$&case v(en) v(clk) ib1 ib2 cm1 cm2
   let case = case + 1
 end
 quit

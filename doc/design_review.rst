@@ -30,8 +30,11 @@ and R10 came from a second reading of the plan.
      - Mid-rail switches have a dead band at the slow corner, and the comparator's input pair starts near
        threshold when its common mode is 0.6 V.
      - high
-     - Every mid-rail switch is sized for at most 10 kOhm over 0.45 to 0.75 V at the slow corner. The adder
-       resets the comparator side to VCMC of about 0.9 V.
+     - Every switch that transfers charge on a mid-rail node is sized for at most 10 kOhm over 0.45 to 0.75 V
+       at the slow corner (the input switch is a 20 um transmission gate at 7 kOhm). The adder's 12.5 and
+       50 fF plates are the exception: their 4 and 8 um gates give time constants under 1 ns, which settle
+       within p1, and the adder only has to give the sign of its sum. The adder resets the comparator side
+       to VCMC of about 0.9 V.
      - ``make sweeps`` records switch on-resistance and comparator decision time at the slow corner under
        runs/. The convert_corners row at the slow corner.
    * - R4

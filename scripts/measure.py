@@ -78,12 +78,11 @@ def sample_bits(time, clock, run, bits, supply, count=CONVERT_CLOCKS):
 
 
 def last_exit(time, wave, final, band, start):
-    """Time after start at which the wave last leaves final +/- band, or start if it never does."""
+    """Time after start at which the wave is back within final +/- band for good, or start if it never leaves."""
     after = time >= start
-    outside = np.abs(wave - final) > band
-    outside &= after
     if not np.any(after):
         raise MeasureError("no samples after the start")
+    outside = after & (np.abs(wave - final) > band)
     if not np.any(outside):
         return start
     last = np.nonzero(outside)[0][-1]
@@ -103,6 +102,17 @@ def settle_after(time, wave, start, band, relative=False, tail=0.1):
     return last_exit(time, wave, final, width, start) - start
 
 
+def phase_ends(time, clock, supply, start, before=1e-9):
+    """Instants just before each clock edge after start, where the switched-capacitor nodes have settled."""
+    rises = rising_edges(time, clock, supply / 2)
+    falls = rising_edges(time, -clock, -supply / 2)
+    edges = np.sort(np.concatenate([rises, falls]))
+    edges = edges[edges > start + before] - before
+    if edges.size < 4:
+        raise MeasureError(f"only {edges.size} clock edges after EN")
+    return edges
+
+
 def command_dc(arguments):
     time, waves = read_wrdata(arguments.file, ["clk", "run", "bs"])
     bits = sample_bits(time, waves["clk"], waves["run"], waves["bs"], arguments.supply)
@@ -112,22 +122,28 @@ def command_dc(arguments):
 
 
 def wake_times(time, waves, supply):
-    """Seconds from the last EN edge until each bias current is within 2% and each common mode within 20 mV."""
+    """Seconds from the last EN edge until each bias current is within 2% and each common mode within 20 mV.
+
+    Each wave is read at the end of every clock phase, so that the kicks of the switches at the edges are not
+    taken for a wake-up that has not finished.
+    """
     en_edges = rising_edges(time, waves["en"], supply / 2)
     if en_edges.size == 0:
         raise MeasureError("EN never rises")
     start = en_edges[-1]
-    return {
-        "ib1": settle_after(time, waves["ib1"], start, 0.02, relative=True),
-        "ib2": settle_after(time, waves["ib2"], start, 0.02, relative=True),
-        "cm1": settle_after(time, waves["cm1"], start, 0.02),
-        "cm2": settle_after(time, waves["cm2"], start, 0.02),
-    }
+    instants = phase_ends(time, waves["clk"], supply, start)
+    sampled = {name: np.interp(instants, time, waves[name]) for name in ("ib1", "ib2", "cm1", "cm2")}
+    settled = {}
+    for name, wave in sampled.items():
+        current = name.startswith("ib")
+        end = settle_after(instants, wave, instants[0], 0.02, relative=current)
+        settled[name] = end + instants[0] - start
+    return settled
 
 
 def command_wake(arguments):
     for path in arguments.files:
-        time, waves = read_wrdata(path, ["en", "ib1", "ib2", "cm1", "cm2"])
+        time, waves = read_wrdata(path, ["en", "clk", "ib1", "ib2", "cm1", "cm2"])
         times = wake_times(time, waves, arguments.supply)
         print(f"case {path}: " + ", ".join(f"{name} {seconds * 1e6:.3f} us" for name, seconds in times.items()))
         print(f"t_us = {max(times.values()) * 1e6:.4f}")

@@ -102,39 +102,53 @@ def test_dc_command_fails_on_garbled_or_missing_files(tmp_path):
     assert measure.main(["dc", str(short), "--supply", "1.2"]) == 1
 
 
-def wake_waves(tau_current, tau_common, supply=1.2):
-    time = np.linspace(0, 20e-6, 20001)
+def wake_waves(tau_current, tau_common, supply=1.2, period=125e-9):
+    time = np.linspace(0, 20e-6, 40001)
     start = 2e-6
     after = np.clip(time - start, 0, None)
     en = np.where(time >= start, supply, 0.0)
+    clock = np.where((time % period) < period / 2, supply, 0.0)
     current = np.where(time >= start, 10e-6 * (1 - np.exp(-after / tau_current)), 0.0)
     common = 0.6 - 0.6 * np.exp(-after / tau_common)
-    return time, {"en": en, "ib1": current, "ib2": current / 4, "cm1": common, "cm2": common}
+    return time, {"en": en, "clk": clock, "ib1": current, "ib2": current / 4, "cm1": common, "cm2": common}
+
+
+NAMES = ("en", "clk", "ib1", "ib2", "cm1", "cm2")
 
 
 def test_wake_times_follow_known_time_constants():
     print("checking wake times against exponential settling")
     time, waves = wake_waves(0.5e-6, 0.3e-6)
     times = measure.wake_times(time, waves, 1.2)
-    assert times["ib1"] == pytest.approx(0.5e-6 * np.log(1 / 0.02), rel=0.02)
-    assert times["cm1"] == pytest.approx(0.3e-6 * np.log(0.6 / 0.02), rel=0.02)
+
+    # read at phase ends, so within half a clock of the exact crossing
+    assert times["ib1"] == pytest.approx(0.5e-6 * np.log(1 / 0.02), abs=63e-9)
+    assert times["cm1"] == pytest.approx(0.3e-6 * np.log(0.6 / 0.02), abs=63e-9)
+
+
+def test_wake_times_ignore_kicks_at_the_clock_edges():
+    print("checking that switching kicks at the edges do not count as unsettled")
+    time, waves = wake_waves(0.5e-6, 0.3e-6)
+    near_edge = (time % 62.5e-9) < 2e-9
+    waves["cm1"] = waves["cm1"] + np.where(near_edge, 0.05, 0.0)
+    times = measure.wake_times(time, waves, 1.2)
+    assert times["cm1"] == pytest.approx(0.3e-6 * np.log(0.6 / 0.02), abs=63e-9)
 
 
 @pytest.mark.parametrize("tau_current, tau_common", [(1e-6, 0.2e-6), (0.2e-6, 1e-6)])
 def test_wake_command_prints_the_slower_of_current_and_common_mode(tmp_path, capsys, tau_current, tau_common):
     time, waves = wake_waves(tau_current, tau_common)
     path = tmp_path / "wake.txt"
-    write_wrdata(path, time, [waves[name] for name in ("en", "ib1", "ib2", "cm1", "cm2")])
+    write_wrdata(path, time, [waves[name] for name in NAMES])
     assert measure.main(["wake", str(path), "--supply", "1.2"]) == 0
     printed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("t_us")]
     expected = max(tau_current * np.log(1 / 0.02), tau_common * np.log(0.6 / 0.02)) * 1e6
-    assert float(printed[0].split(" = ")[1]) == pytest.approx(expected, rel=0.02)
+    assert float(printed[0].split(" = ")[1]) == pytest.approx(expected, abs=0.063)
 
 
 def test_wake_fails_when_still_moving_at_the_end():
-    time = np.linspace(0, 10e-6, 1001)
-    ramp = np.where(time > 1e-6, time * 1e5, 0.0)
-    waves = {"en": np.where(time > 1e-6, 1.2, 0.0), "ib1": ramp + 1e-6, "ib2": ramp + 1e-6, "cm1": np.sin(time * 1e7), "cm2": ramp}
+    time, waves = wake_waves(0.5e-6, 0.3e-6)
+    waves["cm2"] = np.where(time > 2e-6, 0.6 + (time - 2e-6) * 1e5, 0.6)
     with pytest.raises(measure.MeasureError):
         measure.wake_times(time, waves, 1.2)
 
@@ -144,3 +158,9 @@ def test_wake_fails_without_an_enable_edge():
     waves["en"] = np.zeros_like(time)
     with pytest.raises(measure.MeasureError):
         measure.wake_times(time, waves, 1.2)
+
+
+def test_wake_command_fails_on_a_garbled_file(tmp_path):
+    garbled = tmp_path / "wake.txt"
+    garbled.write_text("0 1\n1 nan\n")
+    assert measure.main(["wake", str(garbled), "--supply", "1.2"]) == 1
