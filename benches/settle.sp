@@ -54,11 +54,12 @@ let window_ns = (tp2n - tseln)*1e9
 * tail of the stretched p2, to 0.1% of a 1 FS step (150 uV differential)
 meas tran tsels when v(xint1.seln)=$&vhalf rise=1 td=$&tstep
 let x1 = v(x1p) - v(x1n)
+meas tran x1start find x1 at=$&tsels
 meas tran x1end find x1 at=$&tend
 let err = abs(x1 - x1end)
 meas tran tlast when err=150u fall=last
 let t_ns = (tlast - tsels)*1e9
-let step_mv = x1end*1e3
+let step_mv = (x1end - x1start)*1e3
 print window_ns t_ns step_mv
 quit
 .endc

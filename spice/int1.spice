@@ -1,6 +1,4 @@
 * First integrator
-* Samples the input on Cs1 in p1 and integrates in p2, with the single-bit DAC on Cs1's bottom plates and
-* the resonator capacitor Cr, which samples x2 in p1 and dumps it crosswise into the same summing nodes.
 
 .subckt int1 AVDD AVSS DVDD DVSS INP INN VREFP VREFN VCMI VCM BS BSB X2P X2N
 + P1 P1B P1D P1DB P2 P2B P2D P2DB RUN EN IB X1P X1N
@@ -53,11 +51,13 @@ xmrtp2 RTOPP P2 VGN AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xmrtn2 RTOPN P2 VGP AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * clear: unless RUN and EN, hold the summing nodes at VCMI and short the outputs
+* The amplifier is open-loop while clear, so the short is 7 kOhm at the slow corner to keep its offset
+* current from leaving a differential charge on Ci1.
 xnclr CLR RUN EN DVDD DVSS sg13g2_nand2_1
 xiclr CLRB CLR DVDD DVSS sg13g2_inv_1
-xmcgp VGP CLR VCMI AVSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xmcgn VGN CLR VCMI AVSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xscx X1P X1N CLR CLRB AVDD AVSS tgate wn=1u wp=1u ngn=1 ngp=1
+xmcgp VGP CLR VCMI AVSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xmcgn VGN CLR VCMI AVSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xscx X1P X1N CLR CLRB AVDD AVSS tgate wn=20u wp=20u ngn=10 ngp=10
 
 * estimated wire loads
 xwgp VGP AVSS cparasitic c=8f

@@ -1,5 +1,4 @@
 * Second integrator
-* Samples x1 on Cs2 in p2, while the first integrator settles, and integrates it in p1, so it does not delay.
 
 .subckt int2 AVDD AVSS DVDD DVSS X1P X1N VCMI VCM P1 P1B P1D P1DB P2 P2B P2D P2DB RUN EN IB X2P X2N
 
@@ -12,6 +11,7 @@ xcip VGN X2P cap_cmim w=4.03u l=4.03u m=16
 xcin VGP X2N cap_cmim w=4.03u l=4.03u m=16
 
 * sampling capacitors, 4 units
+* Cs2 samples x1 in p2 while the first integrator settles, so this integrator does not delay.
 xcsp TOPP BOTP cap_cmim w=4.03u l=4.03u m=4
 xcsn TOPN BOTN cap_cmim w=4.03u l=4.03u m=4
 
@@ -30,9 +30,9 @@ xmtn1 TOPN P1 VGP AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * clear: unless RUN and EN, hold the summing nodes at VCMI and short the outputs
 xnclr CLR RUN EN DVDD DVSS sg13g2_nand2_1
 xiclr CLRB CLR DVDD DVSS sg13g2_inv_1
-xmcgp VGP CLR VCMI AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xmcgn VGN CLR VCMI AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xscx X2P X2N CLR CLRB AVDD AVSS tgate wn=0.5u wp=0.5u ngn=1 ngp=1
+xmcgp VGP CLR VCMI AVSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmcgn VGN CLR VCMI AVSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xscx X2P X2N CLR CLRB AVDD AVSS tgate wn=8u wp=8u ngn=4 ngp=4
 
 * estimated wire loads
 xwgp VGP AVSS cparasitic c=4f

@@ -1,5 +1,4 @@
 * pecan-notch modulator
-* Second-order single-bit feedforward delta-sigma modulator with a resonator between its integrators.
 
 .include int1.spice
 .include int2.spice

@@ -288,10 +288,10 @@ C {lab_pin.sym} 2160 -70 0 1 {name=l80 lab=AVSS}
 C {lab_pin.sym} 2120 -100 0 0 {name=l81 lab=en_b}
 C {lab_pin.sym} 2160 -100 0 1 {name=l82 lab=AVSS}
 T {minimum logic} 2080 -55 0 0 0.2 0.2 {}
-T {IB1 legs, 1.25 uA each} -260 100 0 0 0.35 0.35 {}
+T {IB1 legs, 1.9 uA each, for about 30 uA of slew per side at the slow corner} -260 100 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 160 0 0 {name=Mib1_leg
 l=2u
-w=1.1u
+w=1.65u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -301,7 +301,7 @@ C {lab_pin.sym} -180 130 0 1 {name=l83 lab=ib1_leg}
 C {lab_pin.sym} -180 190 0 1 {name=l84 lab=AVSS}
 C {lab_pin.sym} -220 160 0 0 {name=l85 lab=ngate}
 C {lab_pin.sym} -180 160 0 1 {name=l86 lab=AVSS}
-T {quarter unit} -260 205 0 0 0.2 0.2 {}
+T {three eighths of a unit} -260 205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 160 0 0 {name=Mib1_switch
 l=0.13u
 w=1u
@@ -317,7 +317,7 @@ C {lab_pin.sym} 80 160 0 1 {name=l90 lab=AVSS}
 T {drain switch, gate line never moves} 0 205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 160 0 0 {name=Mib1_legs
 l=2u
-w=1.1u
+w=1.65u
 ng=1
 m=7
 model=sg13_lv_nmos
