@@ -3,5 +3,7 @@
 
 * Relax reltol to 1e-3 for the whole modulator. It halves the run time (3.2 s a clock at tt rather than
 * 6.9 s), and the conversion rests on charge balance, which gear integration keeps at either setting.
-.options reltol=1e-3
+* rshunt puts 1 TOhm from every node to ground, so that nodes left floating in power-down keep the
+* Newton iterations well conditioned. It draws about a picoampere a node.
+.options reltol=1e-3 rshunt=1e12
 xdut avdd 0 dvdd 0 inp inn vrefp vrefn vcm clk en slowq run bs pecan_notch
