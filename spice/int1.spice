@@ -8,11 +8,11 @@ xota AVDD AVSS VGP VGN X1P X1N CMC VBCM IB EN ota s=4
 xcmfb AVDD AVSS X1P X1N VCM VBCM CMC P2 P2B P1 P1B cmfb s=4
 
 * integrating capacitors, 80 units of 25 fF
-xcip VGN X1P cap_cmim w=4.03u l=4.03u m=80
+xcip VGN X1P cap_cmim w=4.03u l=4.03u m=80  $ c1 = Cs1/Ci1 = 1/4, g = Cr/Ci1 = 1/80
 xcin VGP X1N cap_cmim w=4.03u l=4.03u m=80
 
 * sampling capacitors, 20 units
-xcsp TOPP BOTP cap_cmim w=4.03u l=4.03u m=20
+xcsp TOPP BOTP cap_cmim w=4.03u l=4.03u m=20  $ 0.5 pF: kT/C 73 dB below a -6 dBFS input
 xcsn TOPN BOTN cap_cmim w=4.03u l=4.03u m=20
 
 * input switches, bottom plate, delayed phase: 7 kOhm at the slow corner over 0.45 to 0.75 V
@@ -20,32 +20,32 @@ xsip INP BOTP P1D P1DB AVDD AVSS tgate wn=20u wp=20u ngn=10 ngp=10
 xsin INN BOTN P1D P1DB AVDD AVSS tgate wn=20u wp=20u ngn=10 ngp=10
 
 * top plates to VCMI in p1, to the summing nodes in p2
-xmtp1 TOPP P1 VCMI AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmtp1 TOPP P1 VCMI AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ 1.2 kOhm at 0.25 V when cold, 0.6 ns on Cs1
 xmtn1 TOPN P1 VCMI AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmtp2 TOPP P2 VGN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmtp2 TOPP P2 VGN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ as the VCMI switch
 xmtn2 TOPN P2 VGP AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
 * DAC drive: SELP in p2d with BS high, SELN with BS low
-xnselp SELPB P2D BS DVDD DVSS sg13g2_nand2_1
+xnselp SELPB P2D BS DVDD DVSS sg13g2_nand2_1  $ minimum cells: each drives one DAC gate
 xiselp SELP SELPB DVDD DVSS sg13g2_inv_1
 xnseln SELNB P2D BSB DVDD DVSS sg13g2_nand2_1
 xiseln SELN SELNB DVDD DVSS sg13g2_inv_1
 
 * DAC: BS high puts VREFP on the P plate and VREFN on the N plate, each about 1 kOhm at the slow corner
-xmrpp BOTP SELPB VREFP AVDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
-xmrnn BOTN SELP VREFN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmrpp BOTP SELPB VREFP AVDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1  $ 1 kOhm at 0.9 V when cold
+xmrnn BOTN SELP VREFN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ 1.4 kOhm at 0.3 V when cold
 xmrpn BOTP SELN VREFN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xmrnp BOTN SELNB VREFP AVDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 
 * resonator: Cr samples x2 crosswise in p1 and returns to VCM in p2
 * The 4u gates give 35 kOhm at the slow corner, a 0.9 ns time constant on 25 fF.
-xcrp RTOPP RBOTP cap_cmim w=4.03u l=4.03u m=1
+xcrp RTOPP RBOTP cap_cmim w=4.03u l=4.03u m=1  $ one unit: g = 1/80 of Ci1
 xcrn RTOPN RBOTN cap_cmim w=4.03u l=4.03u m=1
 xsrbp X2N RBOTP P1D P1DB AVDD AVSS tgate wn=4u wp=4u ngn=2 ngp=2
 xsrbn X2P RBOTN P1D P1DB AVDD AVSS tgate wn=4u wp=4u ngn=2 ngp=2
 xsrmp VCM RBOTP P2D P2DB AVDD AVSS tgate wn=4u wp=4u ngn=2 ngp=2
 xsrmn VCM RBOTN P2D P2DB AVDD AVSS tgate wn=4u wp=4u ngn=2 ngp=2
-xmrtp1 RTOPP P1 VCMI AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmrtp1 RTOPP P1 VCMI AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ near minimum: 25 fF settles in well under 1 ns
 xmrtn1 RTOPN P1 VCMI AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xmrtp2 RTOPP P2 VGN AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xmrtn2 RTOPN P2 VGP AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
@@ -55,7 +55,7 @@ xmrtn2 RTOPN P2 VGP AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 * current from leaving a differential charge on Ci1.
 xnclr CLR RUN EN DVDD DVSS sg13g2_nand2_1
 xiclr CLRB CLR DVDD DVSS sg13g2_inv_1
-xmcgp VGP CLR VCMI AVSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xmcgp VGP CLR VCMI AVSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1  $ holds the summing node against the switched Cs1
 xmcgn VGN CLR VCMI AVSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 xscx X1P X1N CLR CLRB AVDD AVSS tgate wn=20u wp=20u ngn=10 ngp=10
 
