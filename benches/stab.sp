@@ -16,6 +16,10 @@ vpab pab 0 {vdd}
 vslow slowq 0 {slow*vdd}
 xbias avdd 0 en slowq iba ibb vcmi vcmc bias
 
+* Start the operating point near the running bias: the self-biased core also has a zero-current solution,
+* which the start-up circuit leaves in a transient but an operating point can land in.
+.nodeset v(xbias.ngate)=0.55 v(xbias.pgate)=0.45
+
 * INT1 in p2 with Cs1 to VREFN, Cr to VCM and Cs2 of INT2 on the output
 * Switches on mid-rail nodes are 6 um wide, near 10 kOhm at the slow corner
 xa1 avdd 0 agp agn aop aon acmc avbcm iba en ota s=4

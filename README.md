@@ -98,7 +98,11 @@ follows the capacitor corner).
 
 ## Simulation speed
 
-SECONDS_TEXT
+The whole modulator has 329 transistors. A 22-clock run at tt in fast mode takes 2.75 s of analysis
+time a clock on one core (`make seconds`, recorded in `runs/seconds_per_clock.txt`, schematic). The
+whole-modulator decks relax reltol to 1e-3, which halves that time, and cap the step at a fiftieth of a
+clock in slow mode. A conversion run of about 300 clocks takes 13 to 15 minutes. `signoff run` takes about
+45 minutes on 8 cores, where each ngspice run has one thread, and CI prints the time of each of its stages.
 
 ## Project layout
 

@@ -1,8 +1,12 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix.
+Each entry gives what failed, its cause and the fix. Every figure here comes from a schematic simulation,
+a `signoff sim` run of the bench named beside it at the corner named, or of the whole modulator at tt
+where no bench is named.
 
 ## Bias
+
+The figures in this section come from the biasdc and startup benches at tt unless a corner is named.
 
 - **Core current 20% high.** The rppd length came from a strong-inversion estimate, but the beta
   multiplier runs in weak inversion. The resistor was lengthened from 25 to 31 um.
@@ -39,10 +43,10 @@ Each entry gives what failed, its cause and the fix.
 - **Power-down current of 47 uA from DVDD.** The first power-down bench held the clock low from the start.
   ngspice's operating point left the comparator's latch metastable at mid-supply, and the DAC gates drew
   crowbar current. The bench now converts for twelve clocks before it powers down, as the product does.
-- **INT1 settled in 55.5 ns at the slow corner, over the 55 ns row.** The beta multiplier gives 48% of its
+- **INT1 settled in 55.5 ns at the slow corner, over the 55 ns row (settle bench, slow).** The beta multiplier gives 48% of its
   typical current at the slow corner, so the first OTA had 20 uA of slew per side there. The IB1 legs were
   widened by half, which gives about 30 uA per side at the slow corner and 38 ns.
-- **The clear left 100 mV on x1 at the slow corner.** The amplifier is open-loop while the integrator is
+- **The clear left 100 mV on x1 at the slow corner (settle bench, slow).** The amplifier is open-loop while the integrator is
   clear, and the 1 um output short (175 kOhm when cold) let its offset current build a differential
   voltage on Ci1, so the settle bench stepped by 0.4 V rather than 0.3 V. The output short is now a 20 um
   gate and the summing-node clamps are 4 um, and the settle bench prints the step from its start.
