@@ -24,7 +24,35 @@ EN, SLOW --> bias: beta multiplier with start-up and power-down, VCMI, VCMC, OTA
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet), from one run of
+`signoff run signoff/pecan_notch.toml` on a clean clone through `.ci/run`, over the tt, slow (ss, 1.08 V,
+-40 C) and fast (ff, 1.32 V, 85 C) corners with fixed-seed mismatch where a row asks for it. The model and
+logic rows are not measured yet, and the verdict of that run was SIGNOFF OPEN.
+
+| row | limit | worst | where | margin |
+|---|---|---|---|---|
+| convert: +0.3 FS DC, triangular-weighted mean over 256 clocks, error, both speeds at tt | at most 0.01 FS | 0.0011 FS | tt, fast mode | 0.0089 FS |
+| convert_corners: the same, fast mode, every corner | at most 0.01 FS | 0.0011 FS | tt | 0.0089 FS |
+| settle: INT1, 0.1% of a 1 FS step after the largest step, fast mode | at most 55 ns | 37.8 ns (window 59.6 ns) | slow | 17.2 ns |
+| power_fast: supply power converting, fast mode | at most 0.9 mW | 0.511 mW | tt | 0.389 mW |
+| power_slow: supply power converting, slow mode | at most 0.15 mW | 0.097 mW | tt | 0.053 mW |
+| wake_fast: EN to bias within 2% and output common modes within 20 mV | at most 5 us | 1.66 us | tt | 3.34 us |
+| wake_slow: the same, slow mode | at most 20 us | 11.75 us | fast | 8.25 us |
+| pd_current: AVDD with EN low and the clock held low | at most 1 uA | 0.015 uA | tt | 0.985 uA |
+| pd_current_hot (reported) | none | 0.41 uA | fast | |
+| pm_int1: INT1 differential loop | at least 60 deg | 84.7 deg | fast, slow mode | 24.7 deg |
+| pm_int1_cm: INT1 common-mode loop | at least 45 deg | 84.6 deg | fast, slow mode | 39.6 deg |
+| pm_int2: INT2 differential loop | at least 60 deg | 85.6 deg | fast, fast mode | 25.6 deg |
+| pm_int2_cm: INT2 common-mode loop | at least 45 deg | 87.2 deg | fast, fast mode | 42.2 deg |
+| startup: bias from zero current, 5 mismatch samples a corner | at most 5 us | 1.29 us | tt | 3.71 us |
+| resonator: 2 - delta over its nominal 0.003212, 5 mismatch samples a corner | 0.75 to 1.25 | 0.967 to 0.973 | slow | 0.22 |
+| offset: INT1 input-referred, sigma of 10 mismatch samples (reported) | none | 2.28 mV | tt | |
+| sndr_fast, sndr_slow, model_agreement | 60 dB, 60 dB, 0.01 FS | not measured | | the model is not built |
+| logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | not measured | | the logic is not built |
+
+The wake rows take the slowest of three cases at each corner: a 1 us sleep after converting in the other
+speed, and a long sleep with the integrators' floating nodes forced to ground and then to the supply. The
+resonator ratio sits at 0.97 of nominal because Cr/Ci1 is built as 1/80 against g = 0.01285.
 
 ## Running it
 
@@ -101,8 +129,8 @@ follows the capacitor corner).
 The whole modulator has 329 transistors. A 22-clock run at tt in fast mode takes 2.75 s of analysis
 time a clock on one core (`make seconds`, recorded in `runs/seconds_per_clock.txt`, schematic). The
 whole-modulator decks relax reltol to 1e-3, which halves that time, and cap the step at a fiftieth of a
-clock in slow mode. A conversion run of about 300 clocks takes 13 to 15 minutes. `signoff run` takes about
-45 minutes on 8 cores, where each ngspice run has one thread, and CI prints the time of each of its stages.
+clock in slow mode. A conversion run of about 300 clocks takes 13 to 15 minutes. `signoff run` took 40 minutes on
+8 cores, where each ngspice run has one thread, and CI prints the time of each of its stages.
 
 ## Project layout
 
