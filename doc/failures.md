@@ -50,3 +50,7 @@ The figures in this section come from the biasdc and startup benches at tt unles
   clear, and the 1 um output short (175 kOhm when cold) let its offset current build a differential
   voltage on Ci1, so the settle bench stepped by 0.4 V rather than 0.3 V. The output short is now a 20 um
   gate and the summing-node clamps are 4 um, and the settle bench prints the step from its start.
+- **The stability bench found no operating point at the slow corner (stab bench, slow, fast mode).** After
+  the IB1 legs were widened, ngspice's operating point at the slow corner failed at the bias core's gate
+  line. A self-biased core also has a zero-current solution, which only the transient start-up leaves. The
+  bench now sets its first guess near the running bias with a nodeset on the two mirror gates.
