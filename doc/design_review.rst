@@ -15,8 +15,9 @@ and R10 came from a second reading of the plan.
      - Fix
      - Covered by
    * - R1
-     - The loop equations give 58.5 dB SQNR at -6 dBFS near fBW/5 with an ideal comparator (58.4 dB at the
-       ends of the coefficient tolerance), short of the 60 dB model rows.
+     - By the plan's analysis of the loop equations (not yet rerun here, as the model is not built), the
+       loop gives 58.5 dB SQNR at -6 dBFS near fBW/5 with an ideal comparator (58.4 dB at the ends of the
+       coefficient tolerance), short of the 60 dB model rows.
      - high
      - None within a single-bit second-order loop at OSR 32. The rows stay at 60 dB, and the circuits may
        cost at most 0.3 dB. A multi-bit quantizer is the way past it.
@@ -66,7 +67,8 @@ and R10 came from a second reading of the plan.
      - The logic joins whole-circuit runs through d_cosim. Seconds per clock are measured and recorded.
      - ``make seconds`` runs 20 clocks of the whole netlist. CI prints the time of each stage.
    * - R8
-     - Thermal noise was quoted at 27 C with nominal capacitors. At the fast corner it gives 72.2 dB.
+     - Thermal noise was quoted at 27 C with nominal capacitors. At the fast corner the plan's hand estimate
+       gives 72.2 dB.
      - low
      - The fast-corner figure is quoted, and other errors must stay 74 dB below the signal there.
      - Not covered yet: the model, which carries the kT/C estimate of each corner, is not built.
