@@ -6,9 +6,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SIM := signoff sim $(CONFIG)
 CORES ?= $(shell nproc)
 
-.PHONY: all netlists convert test check signoff pending sweeps ron decision seconds clean
+.PHONY: all netlists int1-schematic convert test check signoff pending sweeps ron decision seconds clean
 
-all: netlists
+all: netlists int1-schematic
 
 # xschem leaf cells to SPICE
 netlists: $(NETLISTS)
@@ -16,6 +16,13 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym) scripts/netlist_cell.sh
 	@mkdir -p $(@D)
 	scripts/netlist_cell.sh $* $@
+
+# first integrator with its children, the schematic that its layout is compared with
+int1-schematic: build/spice/int1.spice
+
+build/spice/int1.spice: spice/int1.spice build/xschem/ota.spice build/xschem/cmfb.spice build/xschem/tgate.spice scripts/join_netlist.py
+	@mkdir -p $(@D)
+	python3 scripts/join_netlist.py $@ spice/int1.spice build/xschem/ota.spice build/xschem/cmfb.spice build/xschem/tgate.spice
 
 # main job: the modulator converting +0.3 FS at typical, both speeds
 convert: netlists

@@ -36,7 +36,7 @@ ry1n y1ns y1n 100
 
 xbias avdd 0 en slowq ib1 ib2 vcmi vcmc bias
 xclk dvdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkc clkgen
-xint1 avdd 0 dvdd 0 inp inn vrefp vrefn vcmi vcm bs bsb x2p x2n
+xint1 avdd 0 dvdd inp inn vrefp vrefn vcmi vcm bs bsb x2p x2n
 + p1 p1b p1d p1db p2 p2b p2d p2db run en ib1 x1p x1n int1
 xint2 avdd 0 dvdd 0 y1p y1n vcmi vcm p1 p1b p1d p1db p2 p2b p2d p2db run en ib2 x2op x2on int2
 

@@ -1,6 +1,6 @@
 * First integrator
 
-.subckt int1 AVDD AVSS DVDD DVSS INP INN VREFP VREFN VCMI VCM BS BSB X2P X2N
+.subckt int1 AVDD AVSS DVDD INP INN VREFP VREFN VCMI VCM BS BSB X2P X2N
 + P1 P1B P1D P1DB P2 P2B P2D P2DB RUN EN IB X1P X1N
 
 * amplifier and common-mode feedback
@@ -26,10 +26,11 @@ xmtp2 TOPP P2 VGN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ as the VCMI switch
 xmtn2 TOPN P2 VGP AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
 * DAC drive: SELP in p2d with BS high, SELN with BS low
-xnselp SELPB P2D BS DVDD DVSS sg13g2_nand2_1  $ minimum cells: each drives one DAC gate
-xiselp SELP SELPB DVDD DVSS sg13g2_inv_1
-xnseln SELNB P2D BSB DVDD DVSS sg13g2_nand2_1
-xiseln SELN SELNB DVDD DVSS sg13g2_inv_1
+* The gates return to AVSS, because the drawn block's substrate joins the two grounds anyway.
+xnselp SELPB P2D BS DVDD AVSS sg13g2_nand2_1  $ minimum cells: each drives one DAC gate
+xiselp SELP SELPB DVDD AVSS sg13g2_inv_1
+xnseln SELNB P2D BSB DVDD AVSS sg13g2_nand2_1
+xiseln SELN SELNB DVDD AVSS sg13g2_inv_1
 
 * DAC: BS high puts VREFP on the P plate and VREFN on the N plate, each about 1 kOhm at the slow corner
 xmrpp BOTP SELPB VREFP AVDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1  $ 1 kOhm at 0.9 V when cold
@@ -53,21 +54,10 @@ xmrtn2 RTOPN P2 VGP AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 * clear: unless RUN and EN, hold the summing nodes at VCMI and short the outputs
 * The amplifier is open-loop while clear, so the short is 7 kOhm at the slow corner to keep its offset
 * current from leaving a differential charge on Ci1.
-xnclr CLR RUN EN DVDD DVSS sg13g2_nand2_1
-xiclr CLRB CLR DVDD DVSS sg13g2_inv_1
+xnclr CLR RUN EN DVDD AVSS sg13g2_nand2_1
+xiclr CLRB CLR DVDD AVSS sg13g2_inv_1
 xmcgp VGP CLR VCMI AVSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1  $ holds the summing node against the switched Cs1
 xmcgn VGN CLR VCMI AVSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 xscx X1P X1N CLR CLRB AVDD AVSS tgate wn=20u wp=20u ngn=10 ngp=10
 
-* estimated wire loads
-xwgp VGP AVSS cparasitic c=8f
-xwgn VGN AVSS cparasitic c=8f
-xwxp X1P AVSS cparasitic c=15f
-xwxn X1N AVSS cparasitic c=15f
-xwtp TOPP AVSS cparasitic c=5f
-xwtn TOPN AVSS cparasitic c=5f
-xwbp BOTP AVSS cparasitic c=8f
-xwbn BOTN AVSS cparasitic c=8f
-xwrp RTOPP AVSS cparasitic c=2f
-xwrn RTOPN AVSS cparasitic c=2f
 .ends int1

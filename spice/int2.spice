@@ -34,13 +34,18 @@ xmcgp VGP CLR VCMI AVSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1  $ a quarter of the f
 xmcgn VGN CLR VCMI AVSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xscx X2P X2N CLR CLRB AVDD AVSS tgate wn=8u wp=8u ngn=4 ngp=4
 
-* estimated wire loads
-xwgp VGP AVSS cparasitic c=4f
-xwgn VGN AVSS cparasitic c=4f
-xwxp X2P AVSS cparasitic c=15f
-xwxn X2N AVSS cparasitic c=15f
+* estimated wire loads, with those of the amplifier's and CMFB's ports
+* The shared cells carry none, because the drawn first integrator takes its own from extraction. The
+* estimates on their inner nets (2 to 3 fF each) are not reachable from here and are left out.
+xwgp VGP AVSS cparasitic c=6f
+xwgn VGN AVSS cparasitic c=6f
+xwxp X2P AVSS cparasitic c=20f
+xwxn X2N AVSS cparasitic c=20f
 xwtp TOPP AVSS cparasitic c=3f
 xwtn TOPN AVSS cparasitic c=3f
 xwbp BOTP AVSS cparasitic c=4f
 xwbn BOTN AVSS cparasitic c=4f
+xwcm CMC AVSS cparasitic c=5f
+xwvb VBCM AVSS cparasitic c=2f
+xwib IB AVSS cparasitic c=3f
 .ends int2

@@ -161,43 +161,3 @@ C {lab_pin.sym} 1600 280 0 1 {name=l54 lab=PBB}
 C {lab_pin.sym} 1620 200 0 1 {name=l55 lab=AVDD}
 C {lab_pin.sym} 1620 280 0 1 {name=l56 lab=AVSS}
 T {same size as the VBCM switch} 1560 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 480 0 0 {name=CWTP
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 450 0 1 {name=l57 lab=TP}
-C {lab_pin.sym} 0 510 0 1 {name=l58 lab=AVSS}
-T {wire estimate} -40 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 320 480 0 0 {name=CWTN
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 320 450 0 1 {name=l59 lab=TN}
-C {lab_pin.sym} 320 510 0 1 {name=l60 lab=AVSS}
-T {wire estimate} 280 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 640 480 0 0 {name=CWBP
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 640 450 0 1 {name=l61 lab=BP}
-C {lab_pin.sym} 640 510 0 1 {name=l62 lab=AVSS}
-T {wire estimate} 600 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 960 480 0 0 {name=CWBN
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 960 450 0 1 {name=l63 lab=BN}
-C {lab_pin.sym} 960 510 0 1 {name=l64 lab=AVSS}
-T {wire estimate} 920 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 480 0 0 {name=CWCMC
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 450 0 1 {name=l65 lab=CMC}
-C {lab_pin.sym} 1280 510 0 1 {name=l66 lab=AVSS}
-T {wire estimate} 1240 530 0 0 0.15 0.15 {}

@@ -565,139 +565,3 @@ C {lab_pin.sym} 1580 1440 0 0 {name=l166 lab=ENB}
 C {lab_pin.sym} 1620 1470 0 1 {name=l167 lab=AVSS}
 C {lab_pin.sym} 1620 1440 0 1 {name=l168 lab=AVSS}
 T {clamp, only needs to beat leakage} 1560 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1680 0 0 {name=CWOUTP
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 1650 0 1 {name=l169 lab=OUTP}
-C {lab_pin.sym} 0 1710 0 1 {name=l170 lab=AVSS}
-T {wire estimate} -40 1730 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 320 1680 0 0 {name=CWOUTN
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 320 1650 0 1 {name=l171 lab=OUTN}
-C {lab_pin.sym} 320 1710 0 1 {name=l172 lab=AVSS}
-T {wire estimate} 280 1730 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 640 1680 0 0 {name=CWFP
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 640 1650 0 1 {name=l173 lab=FP}
-C {lab_pin.sym} 640 1710 0 1 {name=l174 lab=AVSS}
-T {wire estimate} 600 1730 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 960 1680 0 0 {name=CWFN
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 960 1650 0 1 {name=l175 lab=FN}
-C {lab_pin.sym} 960 1710 0 1 {name=l176 lab=AVSS}
-T {wire estimate} 920 1730 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 1680 0 0 {name=CWSP
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 1650 0 1 {name=l177 lab=SP}
-C {lab_pin.sym} 1280 1710 0 1 {name=l178 lab=AVSS}
-T {wire estimate} 1240 1730 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1680 0 0 {name=CWSN
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1600 1650 0 1 {name=l179 lab=SN}
-C {lab_pin.sym} 1600 1710 0 1 {name=l180 lab=AVSS}
-T {wire estimate} 1560 1730 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1920 0 0 {name=CWTAIL
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 1890 0 1 {name=l181 lab=TAIL}
-C {lab_pin.sym} 0 1950 0 1 {name=l182 lab=AVSS}
-T {wire estimate} -40 1970 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 320 1920 0 0 {name=CWINP
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 320 1890 0 1 {name=l183 lab=INP}
-C {lab_pin.sym} 320 1950 0 1 {name=l184 lab=AVSS}
-T {wire estimate} 280 1970 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 640 1920 0 0 {name=CWINN
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 640 1890 0 1 {name=l185 lab=INN}
-C {lab_pin.sym} 640 1950 0 1 {name=l186 lab=AVSS}
-T {wire estimate} 600 1970 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 960 1920 0 0 {name=CWCMC
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 960 1890 0 1 {name=l187 lab=CMC}
-C {lab_pin.sym} 960 1950 0 1 {name=l188 lab=AVSS}
-T {wire estimate} 920 1970 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 1920 0 0 {name=CWIB
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 1890 0 1 {name=l189 lab=IB}
-C {lab_pin.sym} 1280 1950 0 1 {name=l190 lab=AVSS}
-T {wire estimate} 1240 1970 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1920 0 0 {name=CWNB
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1600 1890 0 1 {name=l191 lab=NB}
-C {lab_pin.sym} 1600 1950 0 1 {name=l192 lab=AVSS}
-T {wire estimate} 1560 1970 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2160 0 0 {name=CWNC
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 2130 0 1 {name=l193 lab=NC}
-C {lab_pin.sym} 0 2190 0 1 {name=l194 lab=AVSS}
-T {wire estimate} -40 2210 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 320 2160 0 0 {name=CWNGP
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 320 2130 0 1 {name=l195 lab=NGP}
-C {lab_pin.sym} 320 2190 0 1 {name=l196 lab=AVSS}
-T {wire estimate} 280 2210 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 640 2160 0 0 {name=CWNGN
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 640 2130 0 1 {name=l197 lab=NGN}
-C {lab_pin.sym} 640 2190 0 1 {name=l198 lab=AVSS}
-T {wire estimate} 600 2210 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 960 2160 0 0 {name=CWPC
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 960 2130 0 1 {name=l199 lab=PC}
-C {lab_pin.sym} 960 2190 0 1 {name=l200 lab=AVSS}
-T {wire estimate} 920 2210 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 2160 0 0 {name=CWVBCM
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 2130 0 1 {name=l201 lab=VBCM}
-C {lab_pin.sym} 1280 2190 0 1 {name=l202 lab=AVSS}
-T {wire estimate} 1240 2210 0 0 0.15 0.15 {}
