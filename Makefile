@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SIM := signoff sim $(CONFIG)
 CORES ?= $(shell nproc)
 
-.PHONY: all netlists int1-schematic convert test check signoff pending sweeps ron decision seconds clean
+.PHONY: all netlists int1-schematic convert crossed test check signoff pending sweeps ron decision seconds clean
 
 all: netlists int1-schematic
 
@@ -26,7 +26,7 @@ build/spice/int1.spice: spice/int1.spice build/xschem/ota.spice build/xschem/cmf
 
 # main job: the modulator converting +0.3 FS at typical, both speeds
 convert: netlists
-	$(SIM) dc --corner tt -j $(CORES)
+	signoff sim corners/typical.toml dc --corner tt -j $(CORES)
 
 # project tests: measurement code
 test:
@@ -43,6 +43,11 @@ pending:
 	@grep -Ev '^\s*(#|$$)' signoff/pending || true
 
 check: test pending signoff
+
+# crossed corners, outside CI
+crossed: netlists
+	@mkdir -p build/signoff
+	scripts/record_config.sh corners/crossed.toml runs/crossed.txt $(CORES)
 
 # characterisation sweeps at the slow corner, recorded under runs/
 sweeps: ron decision

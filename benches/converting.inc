@@ -6,9 +6,9 @@
 .param ten={2*tclk}
 .param trun={ten + nwake*tclk + 0.2n}
 
-* Cap the step at a fiftieth of a slow clock: with twentieth-clock steps ngspice stopped at a slow-mode
-* clock edge with 'timestep too small' at the reference nodes.
-.param tmax={slow==1 ? tclk/50 : tclk/20}
+* Cap the step at 5 ns, so that no clock edge is crossed in one coarse step. With 20 ns steps in slow mode
+* some rising edges fell inside one 0.3 ns step, and the latch then appeared to flip there.
+.param tmax={min(tclk/25, 5n)}
 
 .include modulator.inc
 

@@ -96,9 +96,15 @@ lbdn bdn bgn 1G
 ebcm bcx 0 vol='v(bvbcm)+(v(bop)+v(bon))/2-{vcm}'
 lbcm bcx bcmc 1G
 
+* bias cells of their own for the two amplifiers below, each second output into a diode as an OTA presents
+xbiasg avdd 0 en slowq iga igb vcmig vcmcg bias
+xdiog igb igb avdd avdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+xbiaso avdd 0 en slowq ioa iob vcmio vcmco bias
+xdioo iob iob avdd avdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+.nodeset v(xbiasg.ngate)=0.55 v(xbiasg.pgate)=0.45 v(xbiaso.ngate)=0.55 v(xbiaso.pgate)=0.45
+
 * OTA transconductance with the outputs held at VCM
 xg avdd 0 gp gn gop gon gvbcm gvbcm iga en ota s=4
-iga iga 0 {10u/(1+7*slow)}
 vgp gp 0 dc 0.25 ac 0.5
 vgn gn 0 dc 0.25 ac -0.5
 vgop gop 0 {vcm}
@@ -106,7 +112,6 @@ vgon gon 0 {vcm}
 
 * OTA open-loop gain with 1 pF per side
 xo avdd 0 op on oop oon ocmc ovbcm ioa en ota s=4
-ioa ioa 0 {10u/(1+7*slow)}
 eodp odp 0 vol='0.25+v(oon)-{vcm}'
 eodn odn 0 vol='0.25+v(oop)-{vcm}'
 lodp odp op 1G

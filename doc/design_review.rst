@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it. Each finding below was worked
 as a concrete failing case. The table gives the fix and the test or run that covers it now. Findings R9
-and R10 came from a second reading of the plan.
+and R10 came from a second reading of the plan, and R11 to R14 from a review of the first cut as built.
 
 .. list-table::
    :header-rows: 1
@@ -88,3 +88,40 @@ and R10 came from a second reading of the plan.
      - medium
      - DATA is a 17-bit two's complement word with +/-32768 as full scale.
      - Not covered yet: the logic is not built. Its bench must check all-ones and all-zeros bitstreams.
+   * - R11
+     - BS changes 0.17 ns (fast corner) to 1.6 ns (slow corner, small inputs) after CLK falls, and the dc
+       measurement read it in the middle of the low phase, where no CLK edge of the logic can. A
+       falling-edge flop would take the new bit on some clocks and the old one on others, and one wrong
+       bit at the sinc3 kernel's peak moves DATA by about 4.7% of full scale.
+     - high
+     - The logic registers BS at CLK's rising edge, half a clock from either change. The dc measurement
+       reads each decision at the rising edge that follows it and fails when BS moves within 2 ns of that
+       edge.
+     - The dc bench at every corner in both configurations (``scripts/measure.py``, with tests of a bit read
+       at the right edge, a late bit, and a bit that moves just before or after the edge). The logic bench
+       and the flow's setup and hold rows are not built yet.
+   * - R12
+     - The comparator reset race that stood in the open list was a simulator artifact. Slow-mode decks
+       capped the step at 20 ns, so some rising edges fell inside one step of about 0.3 ns, and every
+       latch flip was on such a step.
+     - medium
+     - Every whole-modulator deck (dc, wake, power) caps the step at 5 ns or a 25th of a clock, whichever
+       is less. The dc measurement fails when a step across a clock edge after RUN is longer than the
+       100 ps edge. The open item is withdrawn and no clock phase was added.
+     - convert (both speeds), wake_slow and power_slow rerun with the new cap. The test of a coarse step
+       across an edge in ``tests/test_measure.py``.
+   * - R13
+     - The cells inside INT1 (ota, cmfb, tgate) carried estimated wire loads, which the extracted INT1
+       would count twice and which LVS would find in the schematic alone.
+     - high
+     - The shared cells carry no wire loads. INT2 carries the estimates of its amplifier's and CMFB's
+       ports at its own level, and the drawn INT1 has only what extraction finds. INT1's schematic also
+       returns its standard cells to AVSS, because the drawn block's substrate joins the two grounds.
+     - LVS of int1 in ``signoff/int1.toml``. Every bench that holds INT1 simulates its extracted netlist.
+   * - R14
+     - The dc, settle and wake decks reached their operating point only through ngspice's transient
+       fallback at some corners, and the whole-modulator decks carried rshunt=1e12 against 'timestep too
+       small'.
+     - low
+     - See the entry in ``doc/failures.md`` for the nodes found and the start each deck now has.
+     - signoff's notes on the dc, settle and wake benches in every run.

@@ -54,16 +54,41 @@ def triangular_mean(bits):
     return float(np.sum(weights * (2.0 * bits - 1.0)) / np.sum(weights))
 
 
-def sample_bits(time, clock, run, bits, supply, count=CONVERT_CLOCKS):
-    """The first count decisions after RUN rises, each read in the middle of the low clock phase that follows it.
+def crossings(time, wave, threshold):
+    """Times at which the wave crosses the threshold either way, interpolated."""
+    return np.sort(np.concatenate([rising_edges(time, wave, threshold), rising_edges(time, -wave, -threshold)]))
 
-    A decision is made at a falling clock edge, and the DAC reads it while the clock is low, so that is where
-    it is read here too.
+
+def check_edge_steps(time, clock, threshold, start, edge):
+    """Fail where one simulation step spans a clock edge and is longer than the edge itself.
+
+    Inside such a step the order of the events at that edge is lost, so a latch can appear to flip or hold
+    on a whim of the time grid.
+    """
+    above = clock > threshold
+    across = np.nonzero(above[:-1] != above[1:])[0]
+    across = across[time[across] >= start]
+    steps = time[across + 1] - time[across]
+    coarse = steps > edge * (1 + 1e-6)
+    if np.any(coarse):
+        first = across[coarse][0]
+        raise MeasureError(
+            f"{np.count_nonzero(coarse)} clock edges crossed in one step longer than the {edge * 1e12:.0f} ps edge, "
+            f"the first at {time[first] * 1e9:.3f} ns ({steps[coarse][0] * 1e12:.0f} ps)")
+
+
+def sample_bits(time, clock, run, bits, supply, edge, count=CONVERT_CLOCKS, guard=2e-9):
+    """The first count decisions after RUN rises, each read at the rising clock edge that follows it.
+
+    A decision is made at a falling clock edge and the logic registers it at the next rising edge, so it is
+    read there. BS must hold still for guard on either side of every rising edge that is read, and no step of
+    the simulation may cross a clock edge in more time than the edge takes.
     """
     threshold = supply / 2
     run_edges = rising_edges(time, run, threshold)
     if run_edges.size == 0:
         raise MeasureError("RUN never rises")
+    check_edge_steps(time, clock, threshold, run_edges[0], edge)
     falls = rising_edges(time, -clock, -threshold)
     falls = falls[falls > run_edges[0]][:count]
     rises = rising_edges(time, clock, threshold)
@@ -71,9 +96,18 @@ def sample_bits(time, clock, run, bits, supply, count=CONVERT_CLOCKS):
     falls, following = falls[following < rises.size], following[following < rises.size]
     if falls.size < count:
         raise MeasureError(f"only {falls.size} decisions after RUN, {count} needed")
-    levels = np.interp((falls + rises[following]) / 2, time, bits)
+    reads = rises[following]
+
+    # no change of BS near an edge that registers it
+    changes = crossings(time, bits, threshold)
+    nearest = np.min(np.abs(changes[:, None] - reads[None, :]), axis=1) if changes.size else np.array([])
+    if np.any(nearest < guard):
+        late = changes[nearest < guard][0]
+        raise MeasureError(f"BS moves within {guard * 1e9:.1f} ns of a rising clock edge, at {late * 1e9:.3f} ns")
+
+    levels = np.interp(reads, time, bits)
     if np.any(np.abs(levels - threshold) < 0.1 * supply):
-        raise MeasureError("the bit is between levels in the middle of a low clock phase")
+        raise MeasureError("the bit is between levels at a rising clock edge")
     return (levels > threshold).astype(int)
 
 
@@ -115,7 +149,7 @@ def phase_ends(time, clock, supply, start, before=1e-9):
 
 def command_dc(arguments):
     time, waves = read_wrdata(arguments.file, ["clk", "run", "bs"])
-    bits = sample_bits(time, waves["clk"], waves["run"], waves["bs"], arguments.supply)
+    bits = sample_bits(time, waves["clk"], waves["run"], waves["bs"], arguments.supply, arguments.edge_ps * 1e-12)
     mean = triangular_mean(bits)
     print(f"mean_fs = {mean:.6f}")
     print(f"error_fs = {abs(mean - arguments.expect):.6f}")
@@ -156,6 +190,7 @@ def main(argv=None):
     dc.add_argument("file")
     dc.add_argument("--supply", type=float, required=True)
     dc.add_argument("--expect", type=float, default=0.3)
+    dc.add_argument("--edge-ps", type=float, required=True, help="clock edge; a longer simulation step across one fails")
     dc.set_defaults(run=command_dc)
     wake = commands.add_parser("wake", help="time from EN to bias currents and output common modes settled")
     wake.add_argument("files", nargs="+")

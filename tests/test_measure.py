@@ -52,33 +52,72 @@ def test_triangular_mean_rejects_garbage():
         measure.triangular_mean([0, 1, 2])
 
 
-def clocked_waves(bits, period=125e-9, supply=1.2, run_clock=3):
-    """Clock, RUN and a bit that changes at each falling clock edge, sampled every period/50."""
-    clocks = run_clock + len(bits) + 3
-    time = np.arange(0, clocks * period, period / 50)
-    phase = (time % period) / period
-    clock = np.where(phase < 0.5, supply, 0.0)
-    run = np.where(time >= run_clock * period + 1e-12, supply, 0.0)
+EDGE = 100e-12
 
-    # the decision of clock k appears at its falling edge, and the first one after RUN is bits[0]
-    index = np.floor(time / period - 0.5).astype(int) - run_clock
+
+def clocked_waves(bits, period=125e-9, supply=1.2, run_clock=3, delay=1e-9, step=2.5e-9):
+    """Clock with 100 ps edges, RUN, and a bit that changes delay after each falling clock edge.
+
+    The time grid has a point at each end of every edge, as the simulator's breakpoints give, and step
+    elsewhere.
+    """
+    clocks = run_clock + len(bits) + 3
+    starts = np.arange(clocks) * period
+    corners = np.sort(np.concatenate([starts, starts + EDGE, starts + period / 2, starts + period / 2 + EDGE]))
+    time = np.union1d(np.arange(0, clocks * period, step), corners)
+    changes = starts + period / 2 + EDGE + delay
+    changes = changes[changes < clocks * period - period / 2]
+    time = np.union1d(time, np.concatenate([changes - 1e-12, changes]))
+    phase = time % period
+    clock = np.interp(phase, [0, EDGE, period / 2, period / 2 + EDGE, period], [0, supply, supply, 0, 0])
+    run = np.where(time >= run_clock * period + EDGE, supply, 0.0)
+
+    # the decision of clock k appears delay after its falling edge, and the first one after RUN is bits[0]
+    index = np.floor((time - period / 2 - EDGE - delay) / period).astype(int) - run_clock
     level = np.where((index >= 0) & (index < len(bits)), np.take(bits, np.clip(index, 0, len(bits) - 1)), 0)
     return time, clock, run, level * supply
 
 
 def test_sample_bits_reads_the_decisions_after_run():
-    print("checking that sampling recovers a known stream")
+    print("checking that sampling at the rising edges recovers a known stream")
     bits = first_order_bits(0.3, 260)
     time, clock, run, level = clocked_waves(bits)
-    sampled = measure.sample_bits(time, clock, run, level, 1.2, count=256)
+    sampled = measure.sample_bits(time, clock, run, level, 1.2, EDGE, count=256)
     assert np.array_equal(sampled, bits[:256])
+
+
+def test_sample_bits_takes_the_decision_of_the_previous_fall():
+    print("checking that a late bit is still read at the next rising edge")
+    bits = first_order_bits(0.3, 260)
+    time, clock, run, level = clocked_waves(bits, delay=50e-9)
+    sampled = measure.sample_bits(time, clock, run, level, 1.2, EDGE, count=256)
+    assert np.array_equal(sampled, bits[:256])
+
+
+@pytest.mark.parametrize("delay", [61.0e-9, 63.5e-9])
+def test_sample_bits_fails_when_the_bit_moves_near_a_rising_edge(delay):
+    print(f"checking a bit that changes {delay * 1e9:.1f} ns after the fall")
+    bits = first_order_bits(0.3, 260)
+    time, clock, run, level = clocked_waves(bits, delay=delay)
+    with pytest.raises(measure.MeasureError, match="rising clock edge"):
+        measure.sample_bits(time, clock, run, level, 1.2, EDGE, count=256)
+
+
+def test_sample_bits_fails_on_a_coarse_step_across_an_edge():
+    print("checking that a step over a clock edge longer than the edge fails")
+    bits = first_order_bits(0.3, 260)
+    time, clock, run, level = clocked_waves(bits)
+    edge_start = 100 * 125e-9
+    keep = (time <= edge_start - 1e-9) | (time > edge_start + EDGE)
+    with pytest.raises(measure.MeasureError, match="one step longer"):
+        measure.sample_bits(time[keep], clock[keep], run[keep], level[keep], 1.2, EDGE, count=256)
 
 
 def test_sample_bits_needs_enough_clocks():
     bits = first_order_bits(0.3, 100)
     time, clock, run, level = clocked_waves(bits)
     with pytest.raises(measure.MeasureError):
-        measure.sample_bits(time, clock, run, level, 1.2, count=256)
+        measure.sample_bits(time, clock, run, level, 1.2, EDGE, count=256)
 
 
 def test_dc_command_prints_error(tmp_path, capsys):
@@ -86,7 +125,7 @@ def test_dc_command_prints_error(tmp_path, capsys):
     time, clock, run, level = clocked_waves(bits)
     path = tmp_path / "bits.txt"
     write_wrdata(path, time, [clock, run, level])
-    assert measure.main(["dc", str(path), "--supply", "1.2"]) == 0
+    assert measure.main(["dc", str(path), "--supply", "1.2", "--edge-ps", "100"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["mean_fs"]) == pytest.approx(0.3, abs=0.005)
     assert float(printed["error_fs"]) < 0.005
@@ -95,11 +134,11 @@ def test_dc_command_prints_error(tmp_path, capsys):
 def test_dc_command_fails_on_garbled_or_missing_files(tmp_path):
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("0 1 2\n3 4\n")
-    assert measure.main(["dc", str(garbled), "--supply", "1.2"]) == 1
-    assert measure.main(["dc", str(tmp_path / "absent.txt"), "--supply", "1.2"]) == 1
+    assert measure.main(["dc", str(garbled), "--supply", "1.2", "--edge-ps", "100"]) == 1
+    assert measure.main(["dc", str(tmp_path / "absent.txt"), "--supply", "1.2", "--edge-ps", "100"]) == 1
     short = tmp_path / "short.txt"
     write_wrdata(short, np.linspace(0, 1e-6, 10), [np.zeros(10), np.zeros(10)])
-    assert measure.main(["dc", str(short), "--supply", "1.2"]) == 1
+    assert measure.main(["dc", str(short), "--supply", "1.2", "--edge-ps", "100"]) == 1
 
 
 def wake_waves(tau_current, tau_common, supply=1.2, period=125e-9):
