@@ -5,6 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SIM := signoff sim $(CONFIG)
 CORES ?= $(shell nproc)
+PYTHON_EXE ?= python3
 
 .PHONY: all netlists int1-schematic convert crossed test check signoff pending sweeps ron decision seconds clean
 
@@ -62,6 +63,23 @@ decision: netlists
 seconds: netlists
 	@mkdir -p runs
 	scripts/seconds_per_clock.sh | tee runs/seconds_per_clock.txt
+
+# first integrator's layout, drawn by Magic from the scripts in layout/
+# Old cells are removed first, because Magic would read them back instead of drawing afresh.
+.PHONY: layout
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.tcl layout/ota.tcl layout/cmfb.tcl layout/caps.tcl layout/switches.tcl
+	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/layout/int1.tcl < /dev/null > int1.log 2>&1 || (tail -20 int1.log; exit 1)
+	@grep '^int1' $(@D)/int1.log
+	@test -s $@
+
+# picture of the first integrator's layout, committed under doc/
+.PHONY: layout-png
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/int1.gds doc/int1_layout.png
 
 clean:
 	rm -rf build

@@ -16,9 +16,12 @@ vpab pab 0 {vdd}
 vslow slowq 0 {slow*vdd}
 xbias avdd 0 en slowq iba ibb vcmi vcmc bias
 
-* Start the operating point near the running bias: the self-biased core also has a zero-current solution,
-* which the start-up circuit leaves in a transient but an operating point can land in.
-.nodeset v(xbias.ngate)=0.55 v(xbias.pgate)=0.45
+* Start the operating point near the running bias and go straight to gmin stepping. The self-biased core
+* also has a zero-current solution, which a plain Newton start can land in. The start-up's supply node and,
+* in fast mode, the switched legs' stack sit near AVDD held by leakage alone, which when cold is below gmin,
+* and without a start there the slow MOS, fast passives corner fell back to a transient.
+.nodeset v(xbias.ngate)=0.55 v(xbias.pgate)=0.45 v(xbias.start_supply)={vdd} v(xbias.fast_stack)={(1-slow)*vdd}
+.options noopiter
 
 * INT1 in p2 with Cs1 to VREFN, Cr to VCM and Cs2 of INT2 on the output
 * Switches on mid-rail nodes are 6 um wide, near 10 kOhm at the slow corner
@@ -96,39 +99,11 @@ lbdn bdn bgn 1G
 ebcm bcx 0 vol='v(bvbcm)+(v(bop)+v(bon))/2-{vcm}'
 lbcm bcx bcmc 1G
 
-* bias cells of their own for the two amplifiers below, each second output into a diode as an OTA presents
-xbiasg avdd 0 en slowq iga igb vcmig vcmcg bias
-xdiog igb igb avdd avdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-xbiaso avdd 0 en slowq ioa iob vcmio vcmco bias
-xdioo iob iob avdd avdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-.nodeset v(xbiasg.ngate)=0.55 v(xbiasg.pgate)=0.45 v(xbiaso.ngate)=0.55 v(xbiaso.pgate)=0.45
-
-* OTA transconductance with the outputs held at VCM
-xg avdd 0 gp gn gop gon gvbcm gvbcm iga en ota s=4
-vgp gp 0 dc 0.25 ac 0.5
-vgn gn 0 dc 0.25 ac -0.5
-vgop gop 0 {vcm}
-vgon gon 0 {vcm}
-
-* OTA open-loop gain with 1 pF per side
-xo avdd 0 op on oop oon ocmc ovbcm ioa en ota s=4
-eodp odp 0 vol='0.25+v(oon)-{vcm}'
-eodn odn 0 vol='0.25+v(oop)-{vcm}'
-lodp odp op 1G
-lodn odn on 1G
-vop oip 0 dc 0 ac 0.5
-von2 oin 0 dc 0 ac -0.5
-cop oip op 1
-con oin on 1
-eocm ocx 0 vol='v(ovbcm)+(v(oop)+v(oon))/2-{vcm}'
-locm ocx ocmc 1G
-cool oop 0 1p
-coon oon 0 1p
-
 .control
 set num_threads=1
 op
 let tail1_ua = @n.xa1.xmpt.nsg13_lv_pmos[ids]*1e6
+let gm1_us = @n.xa1.xmp1.nsg13_lv_pmos[gm]*1e6
 let branch1_ua = @n.xa1.xmpcp.nsg13_lv_pmos[ids]*1e6
 let tail1_vsd_mv = (v(avdd)-v(xa1.tail))*1e3
 let fold1_mv = v(xa1.fp)*1e3
@@ -136,7 +111,7 @@ let vocm1_mv = (v(aop)+v(aon))*500
 let vicm1_mv = (v(agp)+v(agn))*500
 let vocm2_mv = (v(bop)+v(bon))*500
 let tail2_ua = @n.xb1.xmpt.nsg13_lv_pmos[ids]*1e6
-print tail1_ua branch1_ua tail1_vsd_mv fold1_mv vocm1_mv vicm1_mv vocm2_mv tail2_ua
+print tail1_ua branch1_ua tail1_vsd_mv fold1_mv vocm1_mv vicm1_mv vocm2_mv tail2_ua gm1_us
 
 * inject differentially, voltage then current
 alterparam kvp=1
@@ -189,8 +164,6 @@ let m2 = mag(t2)
 let p2 = cph(t2)*180/pi
 let m2c = mag(t2c)
 let p2c = cph(t2c)*180/pi
-let gm1 = mag({$pdv}.i(vgop)-{$pdv}.i(vgon))
-let adc1 = mag({$pdv}.v(oop)-{$pdv}.v(oon))/mag({$pdv}.v(op)-{$pdv}.v(on))
 
 meas ac ugf1 when m1=1 fall=1
 meas ac ph1 find p1 at=ugf1
@@ -202,8 +175,6 @@ meas ac ugf2c when m2c=1 fall=1
 meas ac ph2c find p2c at=ugf2c
 meas ac g1 find m1 at=1k
 meas ac g2 find m2 at=1k
-meas ac gm1a find gm1 at=1k
-meas ac a1 find adc1 at=1k
 
 let pm1_deg = 180+ph1
 let pm1_cm_deg = 180+ph1c
@@ -215,8 +186,6 @@ let ugf2_mhz = ugf2/1e6
 let ugf2_cm_mhz = ugf2c/1e6
 let gain1_db = 20*log10(g1)
 let gain2_db = 20*log10(g2)
-let gm1_us = gm1a*1e6
-let adc1_db = 20*log10(a1)
-print pm1_deg pm1_cm_deg pm2_deg pm2_cm_deg ugf1_mhz ugf1_cm_mhz ugf2_mhz ugf2_cm_mhz gain1_db gain2_db gm1_us adc1_db
+print pm1_deg pm1_cm_deg pm2_deg pm2_cm_deg ugf1_mhz ugf1_cm_mhz ugf2_mhz ugf2_cm_mhz gain1_db gain2_db
 .endc
 .end

@@ -102,8 +102,9 @@ In p1 (CLK high) the first integrator samples the input on the bottom plates of 
 Cr samples x2, the second integrator integrates and the passive adder follows u, x1 and x2. The comparator
 fires at the fall of p1. In p2 the bottom plates of Cs1 go to VREFP or VREFN by the latched bit, Cr dumps
 crosswise into the first integrator, and the second integrator samples x1. The early phases open the
-top-plate switches first. Read BS while CLK is low: the latch can change at the rising edge, and the DAC
-reads it only in p2.
+top-plate switches first. BS changes 0.17 ns (fast corner) to 1.6 ns (slow corner, small inputs) after CLK
+falls and holds until the next fall, so register it at CLK's rising edge, half a clock from either change.
+The DAC reads it in p2.
 
 While RUN and EN are not both high, each integrator holds its summing nodes at VCMI and shorts its outputs,
 so both its differential and its common-mode charge start from a known state at every wake-up.
@@ -121,8 +122,11 @@ so both its differential and its common-mode charge start from a known state at 
 | modulator | `spice/pecan_notch.spice` | The top level |
 
 Every MOS device takes its junction areas and perimeters from the kit's pre-layout estimate, which its model
-wrapper computes from w and ng. Each leaf cell carries estimated wire loads (the kit's cparasitic, which
-follows the capacitor corner).
+wrapper computes from w and ng. The blocks that stay schematic (INT2, the quantizer, the comparator, the bias
+and the clock generator) carry estimated wire loads (the kit's cparasitic, which follows the capacitor
+corner). The cells that the drawn INT1 shares with them (ota, cmfb, tgate) carry none, so INT2 places the
+estimates of its amplifier's and CMFB's ports at its own level, and the drawn INT1 has only what extraction
+finds.
 
 ## Simulation speed
 
