@@ -26,7 +26,7 @@ build/spice/int1.spice: spice/int1.spice build/xschem/ota.spice build/xschem/cmf
 	python3 scripts/join_netlist.py $@ spice/int1.spice build/xschem/ota.spice build/xschem/cmfb.spice build/xschem/tgate.spice
 
 # main job: the modulator converting +0.3 FS at typical, both speeds
-convert: netlists
+convert: netlists int1-schematic layout
 	signoff sim corners/typical.toml dc --corner tt -j $(CORES)
 
 # project tests: measurement code
@@ -34,7 +34,7 @@ test:
 	python3 -m pytest -v tests
 
 # whole sign-off of every configuration
-signoff: netlists
+signoff: netlists int1-schematic layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config -j $(CORES) || exit 1; \
 	done
@@ -60,7 +60,7 @@ decision: netlists
 	scripts/record_run.sh decision slow runs/decision_slow.txt
 
 # seconds per clock of the whole netlist, 20 clocks in fast mode
-seconds: netlists
+seconds: netlists int1-schematic layout
 	@mkdir -p runs
 	scripts/seconds_per_clock.sh | tee runs/seconds_per_clock.txt
 

@@ -33,7 +33,7 @@ rdacn up dnr 100
 
 * INT1 OTA with its CMFB, refreshed in p1 and held in p2
 x1 avdd 0 gp gn outp outn cmc vbcm ib en ota s=4
-xcm avdd 0 outp outn vcm vbcm cmc p1 p1b p2 p2b cmfb s=4
+xcm avdd 0 outp outn vcm vbcm cmc p1 p1b p2 p2b cmtp cmbp cmtn cmbn cmfb s=4
 
 * Cs1 with its top-plate and bottom-plate switches
 xcsp tp bp cap_cmim w=4.03u l=4.03u m=20

@@ -26,7 +26,7 @@ xbias avdd 0 en slowq iba ibb vcmi vcmc bias
 * INT1 in p2 with Cs1 to VREFN, Cr to VCM and Cs2 of INT2 on the output
 * Switches on mid-rail nodes are 6 um wide, near 10 kOhm at the slow corner
 xa1 avdd 0 agp agn aop aon acmc avbcm iba en ota s=4
-xacmf avdd 0 alp aln vcm avbcm acmc pa pab pb pbb cmfb s=4
+xacmf avdd 0 alp aln vcm avbcm acmc pa pab pb pbb atp1 abp1 atn1 abn1 cmfb s=4
 xatp agp atp vdd_on 0 avdd 0 tgate wn=2u wp=2u ngn=1 ngp=1
 xatn agn atn vdd_on 0 avdd 0 tgate wn=2u wp=2u ngn=1 ngp=1
 xaop atp vcmi 0 vdd_on avdd 0 tgate wn=2u wp=2u ngn=1 ngp=1
@@ -59,7 +59,7 @@ izan 0 aln dc 0 ac {kin}
 
 * INT2 in p1 with Cs2 to VCM and the adder and Cr on the output
 xb1 avdd 0 bgp bgn bop bon bcmc bvbcm ibb en ota s=1
-xbcmf avdd 0 blp bln vcm bvbcm bcmc pa pab pb pbb cmfb s=1
+xbcmf avdd 0 blp bln vcm bvbcm bcmc pa pab pb pbb btp1 bbp1 btn1 bbn1 cmfb s=1
 xbtp bgp btp vdd_on 0 avdd 0 tgate wn=1u wp=1u ngn=1 ngp=1
 xbtn bgn btn vdd_on 0 avdd 0 tgate wn=1u wp=1u ngn=1 ngp=1
 xcs2p btp bbp cap_cmim w=4.03u l=4.03u m=4

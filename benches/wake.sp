@@ -47,14 +47,14 @@ rslow slows slowq 50
 .ic v(xdut.x1p)={vforce} v(xdut.x1n)={vforce} v(xdut.x2p)={vforce} v(xdut.x2n)={vforce}
 .ic v(xdut.xint1.vgp)={vforce} v(xdut.xint1.vgn)={vforce} v(xdut.xint2.vgp)={vforce} v(xdut.xint2.vgn)={vforce}
 .ic v(xdut.xint1.cmc)={vforce} v(xdut.xint2.cmc)={vforce}
-.ic v(xdut.xint1.xcmfb.tp)={vforce} v(xdut.xint1.xcmfb.bp)={vforce} v(xdut.xint1.xcmfb.tn)={vforce} v(xdut.xint1.xcmfb.bn)={vforce}
-.ic v(xdut.xint2.xcmfb.tp)={vforce} v(xdut.xint2.xcmfb.bp)={vforce} v(xdut.xint2.xcmfb.tn)={vforce} v(xdut.xint2.xcmfb.bn)={vforce}
+.ic v(xdut.xint1.cmtp)={vforce} v(xdut.xint1.cmbp)={vforce} v(xdut.xint1.cmtn)={vforce} v(xdut.xint1.cmbn)={vforce}
+.ic v(xdut.xint2.cmtp)={vforce} v(xdut.xint2.cmbp)={vforce} v(xdut.xint2.cmtn)={vforce} v(xdut.xint2.cmbn)={vforce}
 .ic v(xdut.xint1.rtopp)={vforce} v(xdut.xint1.rtopn)={vforce}
 
 .save v(en) v(clk) i(v.xdut.vib1) i(v.xdut.vib2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .save v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.xint2.vgp) v(xdut.xint2.vgn) v(xdut.xint1.cmc) v(xdut.xint2.cmc)
-.save v(xdut.xint1.xcmfb.tp) v(xdut.xint1.xcmfb.bp) v(xdut.xint1.xcmfb.tn) v(xdut.xint1.xcmfb.bn)
-.save v(xdut.xint2.xcmfb.tp) v(xdut.xint2.xcmfb.bp) v(xdut.xint2.xcmfb.tn) v(xdut.xint2.xcmfb.bn)
+.save v(xdut.xint1.cmtp) v(xdut.xint1.cmbp) v(xdut.xint1.cmtn) v(xdut.xint1.cmbn)
+.save v(xdut.xint2.cmtp) v(xdut.xint2.cmbp) v(xdut.xint2.cmtn) v(xdut.xint2.cmbn)
 .save v(xdut.xint1.rtopp) v(xdut.xint1.rtopn)
 .csparam vcm={vcm}
 .csparam vdd={vdd}
@@ -79,7 +79,7 @@ while case < 3
   if case > 0
     let vforced = (case - 1)*vdd
   end
-  foreach node xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.xint1.vgp xdut.xint1.vgn xdut.xint2.vgp xdut.xint2.vgn xdut.xint1.cmc xdut.xint2.cmc xdut.xint1.xcmfb.tp xdut.xint1.xcmfb.bp xdut.xint1.xcmfb.tn xdut.xint1.xcmfb.bn xdut.xint2.xcmfb.tp xdut.xint2.xcmfb.bp xdut.xint2.xcmfb.tn xdut.xint2.xcmfb.bn xdut.xint1.rtopp xdut.xint1.rtopn
+  foreach node xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.xint1.vgp xdut.xint1.vgn xdut.xint2.vgp xdut.xint2.vgn xdut.xint1.cmc xdut.xint2.cmc xdut.xint1.cmtp xdut.xint1.cmbp xdut.xint1.cmtn xdut.xint1.cmbn xdut.xint2.cmtp xdut.xint2.cmbp xdut.xint2.cmtn xdut.xint2.cmbn xdut.xint1.rtopp xdut.xint1.rtopn
     let start = -1
     let start = v($node)[0]
     if abs(start - vforced) > 0.01

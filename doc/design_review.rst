@@ -123,5 +123,10 @@ and R10 came from a second reading of the plan, and R11 to R14 from a review of 
        fallback at some corners, and the whole-modulator decks carried rshunt=1e12 against 'timestep too
        small'.
      - low
-     - See the entry in ``doc/failures.md`` for the nodes found and the start each deck now has.
-     - signoff's notes on the dc, settle and wake benches in every run.
+     - The adder's top plates in the quantizer float in power-down, because their PMOS reset switches cannot
+       pass the clamped VCMC of 0 V, and at the slow corner their leakage is below gmin. The decks start them
+       at ground with ``.ic``, so every operating point converges by gmin or source stepping. rshunt stays,
+       because a fast-mode wake from slow mode at the slow corner still stopped on 'timestep too small'
+       without it. The wake bench fails unless every node it forces starts at its forced level.
+     - signoff's notes on the dc, settle and wake benches in every run, and the wake bench's own check of its
+       forced nodes at every corner.

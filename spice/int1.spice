@@ -5,7 +5,7 @@
 
 * amplifier and common-mode feedback
 xota AVDD AVSS VGP VGN X1P X1N CMC VBCM IB EN ota s=4
-xcmfb AVDD AVSS X1P X1N VCM VBCM CMC P2 P2B P1 P1B cmfb s=4
+xcmfb AVDD AVSS X1P X1N VCM VBCM CMC P2 P2B P1 P1B CMTP CMBP CMTN CMBN cmfb s=4
 
 * integrating capacitors, 80 units of 25 fF
 xcip VGN X1P cap_cmim w=4.03u l=4.03u m=80  $ c1 = Cs1/Ci1 = 1/4, g = Cr/Ci1 = 1/80

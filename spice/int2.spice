@@ -4,7 +4,7 @@
 
 * amplifier and common-mode feedback, a quarter of the first
 xota AVDD AVSS VGP VGN X2P X2N CMC VBCM IB EN ota s=1
-xcmfb AVDD AVSS X2P X2N VCM VBCM CMC P1 P1B P2 P2B cmfb s=1
+xcmfb AVDD AVSS X2P X2N VCM VBCM CMC P1 P1B P2 P2B CMTP CMBP CMTN CMBN cmfb s=1
 
 * integrating capacitors, 16 units of 25 fF
 xcip VGN X2P cap_cmim w=4.03u l=4.03u m=16  $ c2 = Cs2/Ci2 = 1/4

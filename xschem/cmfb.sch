@@ -17,6 +17,10 @@ C {ipin.sym} -400 10 0 0 {name=p8 lab=PA}
 C {ipin.sym} -400 40 0 0 {name=p9 lab=PAB}
 C {ipin.sym} -400 70 0 0 {name=p10 lab=PB}
 C {ipin.sym} -400 100 0 0 {name=p11 lab=PBB}
+C {iopin.sym} -400 130 0 1 {name=p12 lab=TP}
+C {iopin.sym} -400 160 0 1 {name=p13 lab=BP}
+C {iopin.sym} -400 190 0 1 {name=p14 lab=TN}
+C {iopin.sym} -400 220 0 1 {name=p15 lab=BN}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCP
 model=cap_cmim
 w=4.03u

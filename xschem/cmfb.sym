@@ -44,5 +44,17 @@ T {PB} 55 14 0 1 0.15 0.15 {}
 B 5 77.5 37.5 82.5 42.5 {name=PBB dir=in}
 L 4 60 40 80 40 {}
 T {PBB} 55 34 0 1 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=TP dir=inout}
+L 4 -80 40 -60 40 {}
+T {TP} -55 34 0 0 0.15 0.15 {}
+B 5 -2.5 77.5 2.5 82.5 {name=BP dir=inout}
+L 4 0 80 0 60 {}
+T {BP} 3 46 0 0 0.15 0.15 {}
+B 5 17.5 77.5 22.5 82.5 {name=TN dir=inout}
+L 4 20 80 20 60 {}
+T {TN} 23 46 0 0 0.15 0.15 {}
+B 5 37.5 77.5 42.5 82.5 {name=BN dir=inout}
+L 4 40 80 40 60 {}
+T {BN} 43 46 0 0 0.15 0.15 {}
 T {@symname} -50 -100 0 0 0.2 0.2 {}
 T {@name} -50 84 0 0 0.2 0.2 {}

@@ -34,12 +34,12 @@ The figures in this section come from the biasdc and startup benches at tt unles
 - **Slow mode stopped with 'timestep too small' at a clock edge.** With twentieth-clock steps ngspice stopped
   at 34 us, at a rising clock edge, reporting the reference nodes. Decoupling the bench's reference and a
   larger iteration limit did not help. Capping the step at a fiftieth of a slow clock did.
-- **The comparator's latch can flip as the comparator resets.** In 3 of 283 slow-mode clocks at tt, BS
-  changed at the rising clock edge. The tail and the precharge devices share CLKC, so for a moment both
-  conduct while the winning side precharges, and the losing side can dip far enough to reset the latch. The
-  DAC reads BS only in p2, after the next decision, so the loop is not affected, and the bitstream is read
-  in the middle of p2 for the same reason. The fix, separate tail and precharge clocks, is listed in
-  signoff/pending.
+- **The comparator's latch seemed to flip as the comparator reset.** In 3 of 283 slow-mode clocks at tt, BS
+  changed at the rising clock edge. It was the simulator, not the circuit: the slow-mode decks capped the
+  step at 20 ns, 21 of 260 rising edges after RUN fell inside one step of about 0.3 ns, and every flip was on
+  such a step. Every whole-modulator deck now caps the step at 5 ns (a 25th of a fast clock), and the dc
+  measurement fails when a step across a clock edge is longer than the 100 ps edge or when BS moves within
+  2 ns of the rising edge that registers it. No clock phase was added.
 - **Power-down current of 47 uA from DVDD.** The first power-down bench held the clock low from the start.
   ngspice's operating point left the comparator's latch metastable at mid-supply, and the DAC gates drew
   crowbar current. The bench now converts for twelve clocks before it powers down, as the product does.
@@ -54,3 +54,38 @@ The figures in this section come from the biasdc and startup benches at tt unles
   the IB1 legs were widened, ngspice's operating point at the slow corner failed at the bias core's gate
   line. A self-biased core also has a zero-current solution, which only the transient start-up leaves. The
   bench now sets its first guess near the running bias with a nodeset on the two mirror gates.
+
+## Operating points and floating nodes
+
+- **The whole-modulator decks reached their operating point only by ngspice's transient fallback at the slow
+  corner (dc, wake, power).** Bisecting with 1 TOhm shunts over every node found the adder's top plates in
+  the quantizer. In power-down VCMC is clamped to ground, and their reset switches conduct only through the
+  PMOS half, which cannot pass ground, so only leakage defines the plates. At the slow corner that is about
+  1 pS, the size of gmin. The decks now start both plates at ground with `.ic`, which is where power-down
+  leaves them, and the operating point converges by gmin stepping at every corner. rshunt stays: without it
+  a fast-mode wake from slow mode at the slow corner stopped with 'timestep too small' at VREFP about 1 us
+  after EN rose.
+- **The long-sleep wake cases at the slow corner did not force their nodes.** The transient fallback ignores
+  `.ic`, so the forced-to-ground and forced-to-supply cases started from wherever the fallback left them.
+  The wake bench now stops with an error unless every forced node starts at its forced level, which is how
+  this was found. Cr's top plates are forced too, because the 0.3 um NMOS that joins them to the summing
+  node cannot pass a level near the supply.
+- **The stability bench found no operating point at the slow MOS, fast passives crossing (stab bench,
+  crossed corners).** The start-up's supply node and, in fast mode, the switched legs' stack in the bias cell
+  sit near AVDD held by leakage alone, which is below gmin when cold, and the fixed first guess on the mirror
+  gates could not reach the running point there. The bench now starts those two nodes near AVDD as well and
+  goes straight to gmin stepping (`noopiter`). Seeding every node of the cell from a start-up transient was
+  tried first and failed at the locked slow corner.
+- **Two amplifiers of the stability bench ran on ideal current sources.** They printed a transconductance
+  and an open-loop gain that no row holds. Each was given a bias cell of its own, and three bias cells in one
+  deck then found no operating point at the slow corner. The two amplifiers were removed, and the bench
+  prints the transconductance of the first integrator's own input device, biased by the bias cell.
+
+## Layout of the first integrator
+
+- **Wire loads counted twice.** The ota, cmfb and tgate cells carried estimated wire loads, which the
+  extracted first integrator would have added to its own, and which its LVS would have found only in the
+  schematic. The loads moved out of the shared cells: INT2 carries its amplifier's and CMFB's port estimates
+  at its own level.
+- **Two grounds in a drawn block.** The first integrator's standard cells returned to DVSS, but the
+  substrate of a drawn block joins every ground. They now return to AVSS, and the block has one ground.
