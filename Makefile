@@ -69,7 +69,7 @@ seconds: netlists int1-schematic layout
 .PHONY: layout
 layout: build/layout/int1.gds
 
-build/layout/int1.gds: layout/int1.tcl layout/ota.tcl layout/cmfb.tcl layout/caps.tcl layout/switches.tcl
+build/layout/int1.gds: layout/int1.tcl layout/draw.tcl layout/ota.tcl layout/cmfb.tcl layout/caps.tcl layout/switches.tcl
 	@mkdir -p $(@D)
 	rm -f $(@D)/*.mag $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/layout/int1.tcl < /dev/null > int1.log 2>&1 || (tail -20 int1.log; exit 1)

@@ -1,5 +1,7 @@
 # First integrator capacitor array
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 namespace eval ::int1_caps {
     variable pitch 5.47
     variable pad_half 1.815
@@ -39,18 +41,13 @@ namespace eval ::int1_caps {
     variable pin_rows {VGN 9 X1P 8 TOPP 7 BOTP 6 VGP 14 X1N 15 TOPN 16 BOTN 17}
 }
 
-proc ::int1_caps::on_grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+namespace eval ::int1_caps {
+    namespace import ::draw::on_grid ::draw::rect ::draw::pin
 }
 
 proc ::int1_caps::set_box {x0 y0 x1 y1} {
     box [on_grid [expr {min($x0, $x1)}]] [on_grid [expr {min($y0, $y1)}]] \
         [on_grid [expr {max($x0, $x1)}]] [on_grid [expr {max($y0, $y1)}]]
-}
-
-proc ::int1_caps::rect {layer x0 y0 x1 y1} {
-    set_box $x0 $y0 $x1 $y1
-    paint $layer
 }
 
 proc ::int1_caps::erase_rect {layer x0 y0 x1 y1} {
@@ -62,14 +59,6 @@ proc ::int1_caps::erase_rect {layer x0 y0 x1 y1} {
 proc ::int1_caps::cut {layer x y size} {
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc ::int1_caps::pin {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    select area label
-    port make
-    select clear
 }
 
 proc ::int1_caps::place {unit name x y} {

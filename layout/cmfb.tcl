@@ -92,7 +92,7 @@ proc int1_cmfb {} {
         box $x $array_bottom $x $array_bottom
         magic::gencell sg13g2::cap_cmim $name w 4.03 l 4.03 nx 1 ny 4 doports 0
         select cell $name
-        move to [::int1_rows::snap $x] $array_bottom
+        move to [::int1_rows::on_grid $x] $array_bottom
         set bounds [box values]
         select clear
         set cx [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]

@@ -11,15 +11,8 @@ namespace eval int1 {
     variable columns {}
 }
 
-proc int1::um {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc int1::rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
+namespace eval int1 {
+    namespace import ::draw::on_grid ::draw::rect
 }
 
 # Stack vias from one metal to another
@@ -50,7 +43,7 @@ proc int1::metal4 {x y0 y1} {
 }
 
 proc int1::port_label {name layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
+    box [on_grid $x0] [on_grid $y0] [on_grid $x1] [on_grid $y1]
     label $name c $layer
     port make
 }
@@ -87,7 +80,7 @@ proc int1::place {cell name orient x y} {
         180 {set px [expr {$x + $width}]; set py [expr {$y + $height}]}
     }
     box 0 0 0 0
-    select cell [getcell $cell $orient child ll parent [um $px] [um $py]]
+    select cell [getcell $cell $orient child ll parent [on_grid $px] [on_grid $py]]
     identify $name
     select clear
     return [list $width $height]
@@ -123,7 +116,7 @@ proc int1::check_crossings {} {
             if {$x <= $x0 || $x >= $x1 || $y <= min($y0, $y1) || $y >= max($y0, $y1)} continue
             if {($net_v in $top_plates && $net_h in $bottom_plates)
                     || ($net_h in $top_plates && $net_v in $bottom_plates)} {
-                error "int1: $net_h crosses $net_v at [um $x] [um $y]"
+                error "int1: $net_h crosses $net_v at [on_grid $x] [on_grid $y]"
             }
         }
     }
@@ -181,7 +174,7 @@ set switch_y [expr {[lindex [int1::pin xcaps RTOPN] 1] - [lindex [int1::pin xsw 
 select cell xsw
 delete
 int1::place int1_switches xsw 0 $switch_x $switch_y
-puts "int1: switches at [int1::um $switch_x] [int1::um $switch_y], array at [int1::um $caps_x] 0, routing"
+puts "int1: switches at [int1::on_grid $switch_x] [int1::on_grid $switch_y], array at [int1::on_grid $caps_x] 0, routing"
 
 # Join the switches to the array
 # The pins come in the same order on both sides. The column order keeps Cr's top plates from crossing
@@ -335,5 +328,5 @@ int1::check_crossings
 select top cell
 save int1
 gds write int1.gds
-puts "int1: [int1::um [expr {$caps_x + [lindex [int1::size int1_caps] 0]}]] x [int1::um $top] um"
+puts "int1: [int1::on_grid [expr {$caps_x + [lindex [int1::size int1_caps] 0]}]] x [int1::on_grid $top] um"
 quit -noprompt

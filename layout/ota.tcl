@@ -1,5 +1,7 @@
 # First integrator OTA layout
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 # Rows of kit transistors wired on Metal1 tracks and Metal2 risers. The row
 # helpers below are shared with cmfb.tcl.
 namespace eval ::int1_rows {
@@ -11,13 +13,8 @@ namespace eval ::int1_rows {
     variable rail_height 1.2
 }
 
-proc ::int1_rows::snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc ::int1_rows::rect {layer x0 y0 x1 y1} {
-    box [snap $x0] [snap $y0] [snap $x1] [snap $y1]
-    paint $layer
+namespace eval ::int1_rows {
+    namespace import ::draw::on_grid ::draw::rect ::draw::pin
 }
 
 # Draw a Via1 with Metal2 and, unless told otherwise, Metal1 landing pads
@@ -29,17 +26,8 @@ proc ::int1_rows::via1 {x y {m1_pad 1}} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Label a Metal2 pad or a Metal1 rail as a port
-proc ::int1_rows::pin {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
 proc ::int1_rows::net_label {name layer x0 y0 x1 y1} {
-    box [snap $x0] [snap $y0] [snap $x1] [snap $y1]
+    box [on_grid $x0] [on_grid $y0] [on_grid $x1] [on_grid $y1]
     label $name c $layer
 }
 
@@ -175,7 +163,7 @@ proc ::int1_rows::draw_stack {rows left pins {options {}}} {
         lappend row_height $height
         set y [expr {$y - $ring_margin + $height - $ring_margin}]
     }
-    set cell_height [snap [expr {$y + $rail_height}]]
+    set cell_height [on_grid [expr {$y + $rail_height}]]
     if {$cell_height >= $min_height} break
     set pad [expr {$min_height - $cell_height}]
     }
@@ -193,10 +181,10 @@ proc ::int1_rows::draw_stack {rows left pins {options {}}} {
             lassign [dict get $sizes $name] width unit_height
             set y0 [expr {$facing eq "down" ? $base : $base + $height - $unit_height}]
             select cell $name
-            move to [snap $x] [snap $y0]
+            move to [on_grid $x] [on_grid $y0]
             select clear
-            dict set geometry $name [list [snap $x] [snap $y0] \
-                [snap [expr {$x + $width}]] [snap [expr {$y0 + $unit_height}]]]
+            dict set geometry $name [list [on_grid $x] [on_grid $y0] \
+                [on_grid [expr {$x + $width}]] [on_grid [expr {$y0 + $unit_height}]]]
             set x [expr {$x + $width + $unit_gap}]
         }
         set row_right [expr {max($row_right, $x - $unit_gap)}]
@@ -240,17 +228,17 @@ proc ::int1_rows::draw_stack {rows left pins {options {}}} {
         foreach name [dict keys $geometry] {
             select cell $name
             lassign [dict get $geometry $name] x0 y0 x1 y1
-            move to [snap [expr {$x0 + $shift}]] [snap $y0]
+            move to [on_grid [expr {$x0 + $shift}]] [on_grid $y0]
             select clear
-            dict set geometry $name [list [snap [expr {$x0 + $shift}]] $y0 \
-                [snap [expr {$x1 + $shift}]] $y1]
+            dict set geometry $name [list [on_grid [expr {$x0 + $shift}]] $y0 \
+                [on_grid [expr {$x1 + $shift}]] $y1]
         }
         set row_right [expr {$row_right + $shift}]
     }
     if {$spine_side eq "left"} {
-        set cell_width [snap [expr {$row_right + 2.2 + $extra_width}]]
+        set cell_width [on_grid [expr {$row_right + 2.2 + $extra_width}]]
     } else {
-        set cell_width [snap [expr {$x + 0.2 + $extra_width}]]
+        set cell_width [on_grid [expr {$x + 0.2 + $extra_width}]]
     }
 
     # Wire each row
@@ -430,8 +418,8 @@ proc ::int1_rows::draw_stack {rows left pins {options {}}} {
         rect m2 [expr {$xs - 0.15}] [expr {$low - 0.15}] [expr {$xs + 0.15}] $high
         if {[lsearch -exact $pins $net] >= 0} {
             pin $net m2 [expr {$xs - 0.3}] [expr {$cell_height - 0.6}] [expr {$xs + 0.3}] $cell_height
-            dict set pin_places $net [list [snap [expr {$xs - 0.3}]] [snap [expr {$cell_height - 0.6}]] \
-                [snap [expr {$xs + 0.3}]] $cell_height]
+            dict set pin_places $net [list [on_grid [expr {$xs - 0.3}]] [on_grid [expr {$cell_height - 0.6}]] \
+                [on_grid [expr {$xs + 0.3}]] $cell_height]
         }
     }
 
@@ -452,8 +440,8 @@ proc ::int1_rows::draw_stack {rows left pins {options {}}} {
     }
     pin AVSS m1 0 0 $cell_width $rail_height
     pin AVDD m1 0 [expr {$cell_height - $rail_height}] $cell_width $cell_height
-    dict set pin_places AVSS [list 0 0 $cell_width [snap $rail_height]]
-    dict set pin_places AVDD [list 0 [snap [expr {$cell_height - $rail_height}]] $cell_width $cell_height]
+    dict set pin_places AVSS [list 0 0 $cell_width [on_grid $rail_height]]
+    dict set pin_places AVDD [list 0 [on_grid [expr {$cell_height - $rail_height}]] $cell_width $cell_height]
 
     # Wells of the PMOS rows, one per row or per run of rows on one ring
     for {set index 0} {$index < $count} {incr index} {

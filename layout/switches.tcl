@@ -1,5 +1,7 @@
 # Switch cell of the first integrator
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 namespace eval switches {
     variable finger 0.51
     variable bar_pitch 0.6
@@ -8,16 +10,8 @@ namespace eval switches {
     variable layout {}
 }
 
-# Snap to the 5 nm grid
-proc switches::um {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc switches::rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
+namespace eval switches {
+    namespace import ::draw::on_grid ::draw::rect
 }
 
 proc switches::via1 {x y} {
@@ -27,7 +21,7 @@ proc switches::via1 {x y} {
 }
 
 proc switches::label_port {name layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
+    box [on_grid $x0] [on_grid $y0] [on_grid $x1] [on_grid $y1]
     label $name c $layer
     port make
 }
@@ -110,7 +104,7 @@ proc switches::row {y0 devices order exits} {
         lassign $device name type w nf gate source drain center half
         set cell [transistor [expr {$type eq "n" ? "nmos" : "pmos"}] $w $nf]
         set cy [expr {$diff_bottom + $w / 2.0 - 0.095}]
-        select cell [getcell $cell child 0 0 parent [um $center] [um $cy]]
+        select cell [getcell $cell child 0 0 parent [on_grid $center] [on_grid $cy]]
         identify $name
     }
 
@@ -393,7 +387,7 @@ proc int1_switches {} {
         xnclr sg13g2_nand2_1 xiclr sg13g2_inv_1 xnselp sg13g2_nand2_1
         xiselp sg13g2_inv_1 xnseln sg13g2_nand2_1 xiseln sg13g2_inv_1
     } {
-        select cell [getcell $cell child 0 0 parent [switches::um $cell_x] [switches::um $cell_y]]
+        select cell [getcell $cell child 0 0 parent [switches::on_grid $cell_x] [switches::on_grid $cell_y]]
         identify $name
         dict set cell_at $name $cell_x
         set cell_x [expr {$cell_x + ($cell eq "sg13g2_nand2_1" ? 1.92 : 1.44)}]
@@ -553,6 +547,6 @@ proc int1_switches {} {
         save $cell
     }
     load int1_switches
-    puts "int1_switches: [switches::um $width] x [switches::um $height] um"
+    puts "int1_switches: [switches::on_grid $width] x [switches::on_grid $height] um"
     return [list $width $height]
 }
