@@ -40,8 +40,8 @@ the models configuration is SIGNOFF OPEN. The analog configuration of INT1 gives
 | settle (int1.toml): the same on INT1 alone | at most 55 ns | 44.8 ns (window 59.3 ns) | slow | 10.2 ns | extracted INT1 |
 | power_fast: supply power converting, fast mode | at most 0.9 mW | 0.516 mW | tt | 0.384 mW | extracted INT1 |
 | power_slow: supply power converting, slow mode | at most 0.15 mW | 0.098 mW | tt | 0.052 mW | extracted INT1 |
-| wake_fast: EN to bias within 2% and output common modes within 20 mV | at most 5 us | WAKE_FAST | WAKE_FAST_AT | WAKE_FAST_MARGIN | extracted INT1 |
-| wake_slow: the same, slow mode | at most 20 us | WAKE_SLOW | WAKE_SLOW_AT | WAKE_SLOW_MARGIN | extracted INT1 |
+| wake_fast: EN to bias within 2% and output common modes within 20 mV | at most 5 us | 1.59 us | tt | 3.41 us | extracted INT1 |
+| wake_slow: the same, slow mode | at most 20 us | 11.75 us | fast | 8.25 us | extracted INT1 |
 | pd_current: AVDD with EN low and the clock held low | at most 1 uA | 0.014 uA | tt | 0.986 uA | extracted INT1 |
 | pd_current_hot (reported) | none | 0.41 uA | fast | | extracted INT1 |
 | pm_int1: INT1 differential loop | at least 60 deg | 84.8 deg | fast, slow mode | 24.8 deg | schematic |

@@ -65,6 +65,11 @@ The figures in this section come from the biasdc and startup benches at tt unles
   leaves them, and the operating point converges by gmin stepping at every corner. rshunt stays: without it
   a fast-mode wake from slow mode at the slow corner stopped with 'timestep too small' at VREFP about 1 us
   after EN rose.
+- **One coefficient run still needs the transient fallback.** In the sign-off run with the first integrator
+  extracted, the second half of the coef bench (the negative input, after `alterparam` and `reset`) of the
+  fifth mismatch sample at the slow corner found its operating point only through the transient fallback,
+  and signoff notes it. The figure is met, and the integrator benches start powered down like the
+  modulator, so the likely cause is again a node held by leakage alone. It is not traced yet.
 - **The long-sleep wake cases at the slow corner did not force their nodes.** The transient fallback ignores
   `.ic`, so the forced-to-ground and forced-to-supply cases started from wherever the fallback left them.
   The wake bench now stops with an error unless every forced node starts at its forced level, which is how
