@@ -127,6 +127,8 @@ and R10 came from a second reading of the plan, and R11 to R14 from a review of 
        pass the clamped VCMC of 0 V, and at the slow corner their leakage is below gmin. The decks start them
        at ground with ``.ic``, so every operating point converges by gmin or source stepping. rshunt stays,
        because a fast-mode wake from slow mode at the slow corner still stopped on 'timestep too small'
-       without it. The wake bench fails unless every node it forces starts at its forced level.
-     - signoff's notes on the dc, settle and wake benches in every run, and the wake bench's own check of its
-       forced nodes at every corner.
+       without it. The wake bench fails unless every node it forces starts at its forced level. The
+       integrator benches (settle, coef) still reach their operating point through the fallback at the slow
+       corner, which stays open.
+     - signoff's notes on the dc, settle and wake benches in every run (none on dc and wake since the fix),
+       and the wake bench's own check of its forced nodes at every corner.

@@ -25,8 +25,8 @@ EN, SLOW --> bias: beta multiplier with start-up and power-down, VCMI, VCMC, OTA
 
 ## Results
 
-The figures below come from `signoff run signoff/pecan_notch.toml` (kind models) and `signoff run
-signoff/int1.toml` (kind analog) over the tt, slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) corners,
+The figures below come from one run of `bash .ci/run` on a clean clone, which runs `signoff run
+signoff/pecan_notch.toml` (kind models) and `signoff run signoff/int1.toml` (kind analog) over the tt, slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) corners,
 with fixed-seed mismatch where a row asks for it. The column "from" says whether a figure comes from the
 extracted layout of the first integrator (INT1, capacitance extracted by signoff, with the other blocks as
 schematics) or from the schematic alone. The model and logic rows are not measured yet, so the verdict of
@@ -146,8 +146,9 @@ finds.
 ![INT1 layout](doc/int1_layout.png)
 
 INT1 is drawn by Magic Tcl scripts in `layout/` with the kit's device generators, one script a block:
-`ota.tcl`, `cmfb.tcl`, `caps.tcl` and `switches.tcl`, joined and wired by `int1.tcl` (`make layout`). The
-block is 229.0 x 156.3 um.
+`ota.tcl`, `cmfb.tcl`, `caps.tcl` and `switches.tcl`, with shared helpers in `draw.tcl`, joined and wired
+by `int1.tcl` (`make layout`). The block is 229.0 x 156.3 um, and signoff's extraction finds 2.26 pF of
+wiring capacitance in it.
 
 | part | arrangement |
 |---|---|
@@ -156,11 +157,11 @@ block is 229.0 x 156.3 um.
 | capacitor array | Ci1, Cs1 and Cr from one 25 fF cap_cmim unit (4.03 x 4.03 um at a 5.47 um pitch), 202 units in rows of ten mirrored about the centre, so every capacitor's centroid is at the centre, with 38 dummy units inside and a ring of 72 around it, all tied to AVSS. Cr's two units sit beside the centre, surrounded by dummies over a grounded Metal5 plane |
 | switches | Beside the array, with the summing-node and Cr switches on the array's side and the phase lines on the far side |
 
-Top plates run on TopMetal1 and bottom plates on Metal5 and Metal4. Each Cr top plate leaves the array in its
-own channel over grounded metal, and the top-level route checks that no bottom-plate route crosses a Cr top
-plate. In the extracted netlist each Cr top plate couples at most 4.5 aF to any other bottom plate (about 14 aF
-in all, 0.06% of Cr). The summing nodes cross the switch cell's phase lines once, at right angles, for 0.02 to
-0.16 fF to each line.
+Top plates run on TopMetal1 and bottom plates on Metal5 and Metal4. Each Cr top plate leaves the array in
+its own channel over grounded metal, and the top-level route checks that no bottom-plate route crosses a Cr
+top plate. In the extracted netlist each Cr top plate couples at most 4.5 aF to any other bottom plate
+(about 14 aF in all, 0.06% of Cr). The summing nodes cross the switch cell's phase lines once, at right
+angles, for 0.02 to 0.16 fF to each line.
 
 The drawn block has one ground, AVSS, because its substrate joins every ground: its standard cells return to
 AVSS. Its LVS compares devices alone, since the cells that it shares with the schematic blocks (ota, cmfb,
@@ -172,17 +173,21 @@ one Ci1 unit's top plate off its strap, and LVS catches it.
 A 22-clock run of the whole modulator at tt in fast mode takes 1.78 s of analysis time a clock on one core
 with INT1 as a schematic and 3.33 s with INT1 extracted (`make seconds`, recorded in
 `runs/seconds_per_clock.txt`). The extracted INT1 holds every finger group and capacitor unit as its own
-device (396 transistors and 336 capacitor units, against about 100 transistor and 10 capacitor instances in the schematic), which
-is where the time goes. The whole-modulator decks relax reltol to 1e-3 and cap the step at 5 ns (a 25th of
-a fast clock), so that no clock edge is crossed in one coarse step. A fast-mode conversion run of 300 clocks
-takes about 14 minutes with INT1 extracted. `signoff run` on both configurations took SIGNOFF_MINUTES minutes
-on 8 cores, where each ngspice run has one thread, and CI prints the time of each of its stages.
+device (396 transistors and 336 capacitor units, against about 100 transistor and 10 capacitor instances in
+the schematic), which is where the time goes. The whole-modulator decks relax reltol to 1e-3 and cap the
+step at 5 ns (a 25th of a fast clock), so that no clock edge is crossed in one coarse step. A fast-mode
+conversion run of 300 clocks takes about 14 minutes with INT1 extracted. On a clean clone, `bash .ci/run`
+took 48 minutes on 8 cores (2,877 s in its check stage, both configurations), where each ngspice run has one
+thread, and CI prints the time of each of its stages. The 25 mismatch runs of the coef and offset benches,
+each holding the extracted INT1, take the largest share of that time, and the longest single runs are the
+slow-mode wake runs (about 15 minutes).
 
 ## Crossed corners
 
 `make crossed` runs each block's shortest bench and the dc bench at five crossings of the specification's
-ranges that the locked corners leave out, from `corners/crossed.toml`, with INT1 as a schematic, and records
-what it printed in `runs/crossed.txt`, misses too. CI does not run it.
+ranges that the locked corners leave out, from `corners/crossed.toml`, with INT1 as a schematic (which
+carries no wire loads, since the drawn block takes them from extraction), and records what it printed in
+`runs/crossed.txt`, misses too. CI does not run it.
 
 | corner | process | passives | supply | temperature |
 |---|---|---|---|---|
@@ -192,7 +197,14 @@ what it printed in `runs/crossed.txt`, misses too. CI does not run it.
 | fs_cold_low | fs | typical | 1.08 V | -40 C |
 | ss_hot_low | ss | wcs | 1.08 V | 85 C |
 
-CROSSED_SUMMARY
+Every block keeps working at the crossings, and every row that its bench holds is met there, with one
+exception. The settle row's worst is 28.1 ns (sf, cold), the phase margins stay at 86.5 deg and up, the
+bias starts within 1.35 us, the resonator ratio stays within 0.963 to 0.969, the 20 um input switch stays
+at or below 7.1 kOhm, the comparator decides on 1 mV within 1.11 ns, the phase gaps stay at 0.93 ns or more
+and the adder and comparator make no wrong decision. The conversion holds an error of 0.000024 FS at four
+crossings. At ss MOS with bcs passives (1.08 V, -40 C), ngspice stopped the conversion run with 'timestep
+too small' at VREFP about 35 clocks after RUN, so that case gives no figure and stands in
+`signoff/pending`.
 
 ## Project layout
 

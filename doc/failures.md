@@ -65,11 +65,18 @@ The figures in this section come from the biasdc and startup benches at tt unles
   leaves them, and the operating point converges by gmin stepping at every corner. rshunt stays: without it
   a fast-mode wake from slow mode at the slow corner stopped with 'timestep too small' at VREFP about 1 us
   after EN rose.
-- **One coefficient run still needs the transient fallback.** In the sign-off run with the first integrator
-  extracted, the second half of the coef bench (the negative input, after `alterparam` and `reset`) of the
-  fifth mismatch sample at the slow corner found its operating point only through the transient fallback,
-  and signoff notes it. The figure is met, and the integrator benches start powered down like the
-  modulator, so the likely cause is again a node held by leakage alone. It is not traced yet.
+- **The first integrator's own benches still need the transient fallback at the slow corner.** In the
+  sign-off run with the first integrator extracted, the settle bench at the slow corner and two of five
+  mismatch samples of the coef bench there found their operating point only through the transient
+  fallback, and signoff notes it. Their figures are met. These benches start powered down like the
+  modulator, with the amplifier's outputs held by leakage alone. A start given by `.ic` on any one of the
+  outputs, the Cr top plates, the CMFB nodes or the Cs1 top plates let the settle deck converge by gmin
+  stepping, so the operating point is marginal rather than held up by one node. It is not fixed yet.
+- **A crossed-corner conversion stopped on 'timestep too small' (dc bench, ss MOS with bcs passives,
+  1.08 V, -40 C, fast mode).** After the adder's top plates got their defined start, the run at this
+  crossing stopped at 9.6 us, about 35 clocks after RUN, at VREFP. The same deck converted at this crossing
+  before that change, with an error of 0.000024 FS, and converts at the other four crossings and at the
+  locked corners. The cause is not found yet, and the case stands in signoff/pending.
 - **The long-sleep wake cases at the slow corner did not force their nodes.** The transient fallback ignores
   `.ic`, so the forced-to-ground and forced-to-supply cases started from wherever the fallback left them.
   The wake bench now stops with an error unless every forced node starts at its forced level, which is how
