@@ -177,7 +177,7 @@ device (396 transistors and 336 capacitor units, against about 100 transistor an
 the schematic), which is where the time goes. The whole-modulator decks relax reltol to 1e-3 and cap the
 step at 5 ns (a 25th of a fast clock), so that no clock edge is crossed in one coarse step. A fast-mode
 conversion run of 300 clocks takes about 14 minutes with INT1 extracted. On a clean clone, `bash .ci/run`
-took 48 minutes on 8 cores (2,877 s in its check stage, both configurations), where each ngspice run has one
+took 47 minutes on 8 cores (2,790 s in its check stage, both configurations), where each ngspice run has one
 thread, and CI prints the time of each of its stages. The 25 mismatch runs of the coef and offset benches,
 each holding the extracted INT1, take the largest share of that time, and the longest single runs are the
 slow-mode wake runs (about 15 minutes).
