@@ -22,12 +22,6 @@ rrun runs run 50
 vslow slows 0 0
 rslow slows slowq 50
 
-* bit alternating each clock when alt = 1, else held at -FS; changed in mid-p1, so the DAC sees one level a phase
-vbs bss 0 pulse(0 {alt*vdd} {tclk/4} 100p 100p {tclk - 100p} {2*tclk})
-rbs bss bs 50
-vbsb bsbs 0 pulse({vdd} {(1 - alt)*vdd} {tclk/4} 100p 100p {tclk - 100p} {2*tclk})
-rbsb bsbs bsb 50
-
 * resonator input
 vx2p x2ps 0 {vcm + vx2/2}
 rx2p x2ps x2p 100
@@ -36,7 +30,7 @@ rx2n x2ns x2n 100
 
 xbias avdd 0 en slowq ib1 ib2 vcmi vcmc bias
 xclk dvdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkc clkgen
-xint1 avdd 0 dvdd inp inn vrefp vrefn vcmi vcm bs bsb x2p x2n
+xint1 avdd 0 dvdd inp inn vrefp vrefn vcmi vcm bs bsb bz x2p x2n
 + p1 p1b p1d p1db p2 p2b p2d p2db run en ib1 x1p x1n int1
 
 * next-stage load: the second integrator's sampling capacitor and the adder's x1 branch

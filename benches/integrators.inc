@@ -13,6 +13,7 @@
 .param tcut=1
 .param alt=1
 .include integrator1.inc
+.include bits.inc
 
 * input of the second integrator
 vy1p y1ps 0 {vcm + vx1/2}

@@ -13,6 +13,7 @@ pecan-notch first integrator settling, largest step
 .param alt=0
 .param vx2=0
 .include integrator1.inc
+.include bits.inc
 
 .csparam vhalf={vdd/2}
 .csparam tnormal={(nrun - 1)*tclk}

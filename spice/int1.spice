@@ -1,6 +1,6 @@
 * First integrator
 
-.subckt int1 AVDD AVSS DVDD INP INN VREFP VREFN VCMI VCM BS BSB X2P X2N
+.subckt int1 AVDD AVSS DVDD INP INN VREFP VREFN VCMI VCM BS BSB BZ X2P X2N
 + P1 P1B P1D P1DB P2 P2B P2D P2DB RUN EN IB X1P X1N
 
 * amplifier and common-mode feedback
@@ -25,18 +25,29 @@ xmtn1 TOPN P1 VCMI AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xmtp2 TOPP P2 VGN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ as the VCMI switch
 xmtn2 TOPN P2 VGP AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
-* DAC drive: SELP in p2d with BS high, SELN with BS low
+* DAC drive: SELP in p2d with BS high, SELN with BS low, SELZ with BZ high instead of either
 * The gates return to AVSS, because the drawn block's substrate joins the two grounds anyway.
-xnselp SELPB P2D BS DVDD AVSS sg13g2_nand2_1  $ minimum cells: each drives one DAC gate
+xnp2v P2V P2DB BZ DVDD AVSS sg13g2_nor2_1  $ p2d unless the middle level is chosen
+xnselp SELPB P2V BS DVDD AVSS sg13g2_nand2_1  $ minimum cells: each drives one DAC gate
 xiselp SELP SELPB DVDD AVSS sg13g2_inv_1
-xnseln SELNB P2D BSB DVDD AVSS sg13g2_nand2_1
+xnseln SELNB P2V BSB DVDD AVSS sg13g2_nand2_1
 xiseln SELN SELNB DVDD AVSS sg13g2_inv_1
+xnselz SELZB P2D BZ DVDD AVSS sg13g2_nand2_1
+xiselz SELZ SELZB DVDD AVSS sg13g2_inv_1
 
 * DAC: BS high puts VREFP on the P plate and VREFN on the N plate, each about 1 kOhm at the slow corner
 xmrpp BOTP SELPB VREFP AVDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1  $ 1 kOhm at 0.9 V when cold
 xmrnn BOTN SELP VREFN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ 1.4 kOhm at 0.3 V when cold
 xmrpn BOTP SELN VREFN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xmrnp BOTN SELNB VREFP AVDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+
+* middle level: the bottom plates shorted to each other, so the reference puts no differential charge on
+* the summing nodes. It stays on the line through the outer levels with Cs1P and Cs1N mismatched: the outer
+* levels give Cs1P*VREFP - Cs1N*VREFN and Cs1P*VREFN - Cs1N*VREFP, whose mean is (Cs1P - Cs1N)*VCM, and the
+* short gives (Cs1P - Cs1N)*Vm, with Vm the capacitance-weighted mean of the sampled inputs. The two differ
+* only by (Cs1P - Cs1N) times the input's common mode less VCM, a fixed charge, plus a term in the square of
+* the mismatch.
+xszb BOTP BOTN SELZ SELZB AVDD AVSS tgate wn=20u wp=20u ngn=10 ngp=10  $ as the input switch: 7 kOhm mid-rail when cold, 1.8 ns on the two Cs1 in series
 
 * resonator: Cr samples x2 crosswise in p1 and returns to VCM in p2
 * The 4u gates give 35 kOhm at the slow corner, a 0.9 ns time constant on 25 fF.

@@ -16,8 +16,8 @@ vib2 IB2 IB2A 0
 * phases
 xclk DVDD DVSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB CLKC clkgen
 
-* loop filter
-xint1 AVDD AVSS DVDD INP INN VREFP VREFN VCMI VCM BS BSB X2P X2N
+* loop filter; the middle DAC level is held off in the single-bit loop
+xint1 AVDD AVSS DVDD INP INN VREFP VREFN VCMI VCM BS BSB DVSS X2P X2N
 + P1 P1B P1D P1DB P2 P2B P2D P2DB RUN EN IB1A X1P X1N int1
 xint2 AVDD AVSS DVDD DVSS X1P X1N VCMI VCM P1 P1B P1D P1DB P2 P2B P2D P2DB RUN EN IB2A X2P X2N int2
 

@@ -36,13 +36,14 @@ vp2db p2db 0 0
 * bit high, then low and high again: the largest DAC step each way
 vbs bs 0 dc {vdd} pwl(0 {vdd} {tup} {vdd} {tup + tedge} 0 {tdown} 0 {tdown + tedge} {vdd})
 vbsb bsb 0 dc 0 pwl(0 0 {tup} 0 {tup + tedge} {vdd} {tdown} {vdd} {tdown + tedge} 0)
+vbz bz 0 0
 
 * bias cell's levels at this corner and speed, from its own run
 * The amplifier's bias diode is held at the bias cell's voltage, which gives it the bias cell's current.
 vib1 ib1 0 {vbias1}
 vvcmi vcmi 0 {vcmi_level}
 
-xint1 avdd 0 dvdd inp inn vrefp vrefn vcmi vcm bs bsb x2p x2n
+xint1 avdd 0 dvdd inp inn vrefp vrefn vcmi vcm bs bsb bz x2p x2n
 + p1 p1b p1d p1db p2 p2b p2d p2db run en ib1 x1p x1n int1
 
 * second integrator's Cs2: samples x1 in p2, bottom plates to VCM and top plates to its summing node in p1
