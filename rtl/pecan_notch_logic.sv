@@ -19,7 +19,7 @@ module pecan_notch_logic (
     );
 
     pecan_notch_speed speed (
-        .clk(CLK), .en(EN), .released(released), .slow(SLOW), .slowq(SLOWQ)
+        .en(EN), .slow(SLOW), .slowq(SLOWQ)
     );
 
     pecan_notch_wake wake (

@@ -27,7 +27,8 @@ module pecan_notch_sinc3 (
     assign difference2 = difference1 - delay2;
     assign difference3 = difference2 - delay3;
 
-    // Clear everything until RUN, so no state crosses a power-down
+    // Clear everything while the reset is held, so no state crosses a power-down
+    // RUN rises only after the release and falls only with it, so the state stays clear until RUN.
     always_ff @(posedge clk or negedge released)
         if (!released) begin
             integrator1 <= '0;
@@ -41,19 +42,7 @@ module pecan_notch_sinc3 (
             data <= '0;
             valid <= 1'b0;
             strobe <= 1'b0;
-        end else if (!run) begin
-            integrator1 <= '0;
-            integrator2 <= '0;
-            integrator3 <= '0;
-            delay1 <= '0;
-            delay2 <= '0;
-            delay3 <= '0;
-            phase <= '0;
-            words <= '0;
-            data <= '0;
-            valid <= 1'b0;
-            strobe <= 1'b0;
-        end else begin
+        end else if (run) begin
             integrator1 <= sum1;
             integrator2 <= sum2;
             integrator3 <= sum3;

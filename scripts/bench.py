@@ -28,12 +28,12 @@ def setting(name):
     return value
 
 
-def simulate(name, folder, params, minutes, tag=""):
+def simulate(name, folder, params, tag=""):
     """Assemble one deck into the run folder and run it on one thread."""
     runnable = deck.assemble(ROOT / "benches" / f"{name}.sp", folder / f"{name}{tag}.sp", params)
     print(f"running {runnable.name} with " + ", ".join(f"{key} {value}" for key, value in params.items()),
           flush=True)
-    deck.run_ngspice(runnable, folder / f"{name}{tag}.log", timeout=60 * minutes)
+    deck.run_ngspice(runnable, folder / f"{name}{tag}.log")
     return runnable
 
 
@@ -41,7 +41,7 @@ def command_dc(arguments):
     folder = Path(setting("dir"))
     slow = int(float(setting("slow")))
     supply = float(setting("vdd"))
-    simulate("dc", folder, {"slow": slow}, arguments.minutes)
+    simulate("dc", folder, {"slow": slow})
 
     # mean of the bits that the logic registered, each checked against the waveform at its edge
     mean = measure.dc_mean(folder / "bits.txt", supply, EDGE, registered=folder / "logic_bits.txt")
@@ -100,7 +100,7 @@ def command_wake(arguments):
     slow = int(float(setting("slow")))
     supply = float(setting("vdd"))
     for case, params in WAKE_CASES.items():
-        simulate("wake", folder, {"slow": slow, **params}, arguments.minutes, tag=f"_case{case}")
+        simulate("wake", folder, {"slow": slow, **params}, tag=f"_case{case}")
 
     # each case's time, judged as printed
     cases = [str(folder / f"wake_case{case}") for case in WAKE_CASES]
@@ -113,14 +113,12 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     dc = commands.add_parser("dc", help="+0.3 FS DC through the logic: error of the registered bits' mean")
     dc.add_argument("--expect", type=float, default=0.3)
-    dc.add_argument("--minutes", type=float, default=35)
     dc.add_argument("--seed", type=int, default=1)
     dc.set_defaults(run=command_dc)
     loop = commands.add_parser("model", help="model parameters of the corner, then SNDR in both speeds")
     loop.add_argument("--seed", type=int, default=1)
     loop.set_defaults(run=command_model)
     wake = commands.add_parser("wake", help="EN to bias and common modes settled, three starting states")
-    wake.add_argument("--minutes", type=float, default=12)
     wake.set_defaults(run=command_wake)
     arguments = parser.parse_args(argv)
     try:

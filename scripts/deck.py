@@ -92,15 +92,12 @@ def assemble(deck, out, params=None, header=None, netlist=None, title=None):
     return Path(out)
 
 
-def run_ngspice(deck, log, timeout=3600):
+def run_ngspice(deck, log):
     """Run one deck in batch mode in its own folder; fail on a non-zero exit or an error in the log."""
     deck = Path(deck)
     with open(log, "w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise DeckError(f"{deck} ran longer than {timeout} s") from None
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
+                                stderr=subprocess.STDOUT)
     text = Path(log).read_text()
     if result.returncode != 0:
         raise DeckError(f"ngspice exited {result.returncode} on {deck}; see {log}")

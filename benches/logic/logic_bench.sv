@@ -137,7 +137,6 @@ module logic_bench;
         if (!en) begin
             enabled_edges = 0;
             expect_released = 1'b0;
-            expect_held = 1'b0;
             expect_run = 1'b0;
             expect_bit = 1'b0;
             expect_strobe = 1'b0;
@@ -158,18 +157,20 @@ module logic_bench;
                 end
             end
             expect_bit = bs;
-            if (!expect_released) expect_held = slow;
             expect_released = enabled_edges >= 2;
             expect_run = expect_released
                 && enabled_edges >= 2 + (expect_held ? SLOW_COUNT : FAST_COUNT);
         end
     end
 
+    // Take the speed at EN's rise
+    always @(posedge en) expect_held = slow;
+
     // Compare after each rising edge
     always @(posedge clk) begin
         #0.1;
         expect_level("RUN", run, expect_run);
-        expect_level("SLOWQ", slowq, expect_released ? expect_held : slow);
+        expect_level("SLOWQ", slowq, en ? expect_held : slow);
         expect_level("STROBE", strobe, expect_strobe);
         expect_level("VALID", valid, expect_valid);
         if (expect_strobe || strobe) begin
@@ -215,10 +216,10 @@ module logic_bench;
         if (word != 0) fail($sformatf("DATA is %0d after EN fell, expected 0", word));
     end
 
-    // Check that SLOWQ follows SLOW only while the reset is held
+    // Check that SLOWQ follows SLOW only while EN is low
     always @(slow) begin
         #0.1;
-        expect_level("SLOWQ", slowq, expect_released ? expect_held : slow);
+        expect_level("SLOWQ", slowq, en ? expect_held : slow);
     end
 
     // Clock, enable and stimulus steps
@@ -419,6 +420,20 @@ module logic_bench;
         power_down(500.0);
 
         // SLOW changed while EN is high
+        report_case("SLOW raised before the release in fast mode");
+        speed(1'b0);
+        #(period / 4);
+        enable();
+        #(period / 8);
+        slow = 1'b1;
+        clocks(1);
+        slow = 1'b0;
+        clocks(1);
+        slow = 1'b1;
+        clocks(FAST_COUNT + RATIO * 4);
+        expect_valid_words("SLOW raised before the release", 1, -FULL_SCALE, FULL_SCALE);
+        power_down(500.0);
+
         report_case("SLOW raised after the release in fast mode");
         speed(1'b0);
         #(period / 4);
