@@ -43,6 +43,13 @@ pending:
 
 check: test pending signoff
 
+# results table in doc/, from signoff's reports of a whole run kept in RESULTS_BUILD
+RESULTS_RUN ?= the last whole sign-off run in this work tree
+RESULTS_BUILD ?= build
+.PHONY: results
+results:
+	python3 scripts/results_table.py --run "$(RESULTS_RUN)" --build $(RESULTS_BUILD)
+
 # crossed corners, outside CI
 crossed: netlists
 	@mkdir -p build/signoff

@@ -1,4 +1,4 @@
-pecan-notch supply power while converting
+pecan-notch analog supply power while converting
 .include ../spice/pecan_notch.spice
 .param slow=0
 .param vin={0.3*(vrefp - vrefn)}
@@ -17,7 +17,7 @@ pecan-notch supply power while converting
 .meas tran vdvdd avg v(dvdd) from={tfrom} to={tto}
 .meas tran avdd_ua param='-iavdd*1e6'
 .meas tran dvdd_ua param='-idvdd*1e6'
-.meas tran supply_mw param='-(iavdd*vavdd + idvdd*vdvdd)*1e3'
+.meas tran analog_mw param='-(iavdd*vavdd + idvdd*vdvdd)*1e3'
 
 * mean reference currents, out of VREFP and into VREFN, which the supply rows leave out
 .meas tran irefp avg i(vrp) from={tfrom} to={tto}

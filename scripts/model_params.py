@@ -455,16 +455,16 @@ def windows(bench, supply):
 
 
 def phase_windows(raw, supply):
-    """Settling windows in fast mode, in ns: the DAC connection to the end of p2 for INT1, and p1d to the end
-    of p1 for INT2, in the third clock."""
+    """Settling windows in fast mode, in ns: the DAC connection to the end of p2 for INT1, and p1d to the
+    comparator's firing edge for INT2, in the third clock."""
     time_axis, half = raw["time"], supply / 2
     clock_rise = next_edge(edges(time_axis, raw["v(clk)"], half, True), 260e-9, "CLK rise")
     clock_fall = next_edge(edges(time_axis, raw["v(clk)"], half, False), clock_rise, "CLK fall")
     dac = next_edge(edges(time_axis, raw["v(seln)"], half, True), clock_fall, "SELN rise")
     p2_end = next_edge(edges(time_axis, raw["v(p2)"], half, False), dac, "p2 fall")
     p1d_start = next_edge(edges(time_axis, raw["v(p1d)"], half, True), clock_rise, "p1d rise")
-    p1_end = next_edge(edges(time_axis, raw["v(p1)"], half, False), p1d_start, "p1 fall")
-    window1, window2 = (p2_end - dac) * 1e9, (p1_end - p1d_start) * 1e9
+    decision = next_edge(edges(time_axis, raw["v(clkc)"], half, True), p1d_start, "comparator clock rise")
+    window1, window2 = (p2_end - dac) * 1e9, (decision - p1d_start) * 1e9
     if not (0 < window1 < FAST_PERIOD_NS / 2 and 0 < window2 < FAST_PERIOD_NS / 2):
         raise ParamsError(f"phases: windows of {window1:.2f} and {window2:.2f} ns do not fit half a clock")
     return window1, window2

@@ -17,7 +17,7 @@ SOURCE = {
     "power_slow": EXTRACTED, "wake_fast": EXTRACTED, "wake_slow": EXTRACTED, "pd_current": EXTRACTED,
     "pd_current_hot": EXTRACTED, "resonator": EXTRACTED, "offset": EXTRACTED,
     "pm_int1": "schematic", "pm_int1_cm": "schematic", "pm_int2": "schematic", "pm_int2_cm": "schematic",
-    "startup": "schematic",
+    "startup": "schematic", "settle2": "schematic", "dac_middle": EXTRACTED,
     "sndr_fast": "model, parameters from extracted INT1 and schematics",
     "sndr_slow": "model, parameters from extracted INT1 and schematics",
     "sndr_fast_stretch": "model, parameters from extracted INT1 and schematics",

@@ -15,7 +15,7 @@ import sndr  # noqa: E402
 from measure import MeasureError, read_wrdata, rising_edges, sample_bits  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = "benches/spectrum.sp"
+DECK = "benches/characterisation/spectrum.sp"
 RUN_FOLDER = ROOT / "build" / "spectrum" / "spec" / "spectrum" / "tt"
 RECORD = ROOT / "runs" / "spectrum_tt.txt"
 PICTURE = ROOT / "runs" / "spectrum_tt.png"

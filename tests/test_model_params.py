@@ -235,16 +235,17 @@ def test_phase_windows():
     print("windows from phases with known edges")
     supply, time = 1.2, np.arange(0, 400e-9, 0.05e-9)
     clock_rises = 20e-9 + 125e-9 * np.arange(4)
-    names = ["time", "v(clk)", "v(p1)", "v(p1d)", "v(p2)", "v(seln)"]
+    names = ["time", "v(clk)", "v(p1)", "v(p1d)", "v(p2)", "v(seln)", "v(clkc)"]
     columns = [time,
                pulses(time, clock_rises, clock_rises + 62.5e-9, supply),
                pulses(time, clock_rises + 1.5e-9, clock_rises + 62.8e-9, supply),
                pulses(time, clock_rises + 1.8e-9, clock_rises + 63.0e-9, supply),
                pulses(time, clock_rises - 61.1e-9, clock_rises + 0.3e-9, supply),
-               pulses(time, clock_rises - 60.3e-9, clock_rises + 0.9e-9, supply)]
+               pulses(time, clock_rises - 60.3e-9, clock_rises + 0.9e-9, supply),
+               pulses(time, clock_rises - 63.0e-9, clock_rises + 0.4e-9, supply)]
     window1, window2 = mp.phase_windows(mp.Raw(names, np.column_stack(columns)), supply)
     assert window1 == pytest.approx(60.6, abs=0.06)
-    assert window2 == pytest.approx(61.0, abs=0.06)
+    assert window2 == pytest.approx(60.2, abs=0.06)
 
 
 def quantizer_ramp(trip_up, trip_down, flips=1):

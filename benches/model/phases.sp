@@ -28,6 +28,6 @@ xgselnb dvdd selnb dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 .control
 set num_threads=1
 tran 10p 400n 0 0.1n
-write phases.raw v(clk) v(p1) v(p1d) v(p2) v(p2d) v(seln)
+write phases.raw v(clk) v(clkc) v(p1) v(p1d) v(p2) v(p2d) v(seln)
 .endc
 .end

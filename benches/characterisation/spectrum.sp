@@ -1,5 +1,5 @@
 pecan-notch spectrum of a -6 dBFS sine, fast mode
-.include ../spice/pecan_notch.spice
+.include ../../spice/pecan_notch.spice
 .param slow=0
 .param vin=0
 
@@ -15,7 +15,7 @@ vinn inns 0 sin({vcm} {-ain/2} {fin})
 rinn inns inn 100
 cinn inn 0 1p
 
-.include converting.inc
+.include ../converting.inc
 .param tstop={trun + (nskip + nfft + 4)*tclk}
 
 .save v(clk) v(run) v(bs)

@@ -1,4 +1,4 @@
-First integrator step and common-mode settling
+* First integrator's amplifier in an idealised integrator, 2 FS steps of alternating sign
 .param slow=0
 .param period=125n
 
@@ -13,7 +13,7 @@ vcmi vcmi 0 0.25
 * Bench stimulus standing in for the bias cell
 ib ib 0 {10u/(1+7*slow)}
 
-* 8 MHz non-overlapping clocks through 100 Ohm, p1 high at the start so that fewer nodes float
+* non-overlapping clocks through 100 Ohm, p1 high at the start so that fewer nodes float
 vp1 p1s 0 pulse({vdd} 0 61.5n 100p 100p 64.4n {period})
 vp1b p1bs 0 pulse(0 {vdd} 61.5n 100p 100p 64.4n {period})
 vp2 p2s 0 pulse(0 {vdd} 63.5n 100p 100p 60.4n {period})
@@ -82,53 +82,3 @@ rl2p l2p vcm 1T
 rl2n l2n vcm 1T
 rl2tp l2tp vcmi 1T
 rl2tn l2tn vcmi 1T
-
-* Second OTA for power-down current and wake-up, with IB starting at the EN edge
-vdd9 avdd9 0 {vdd}
-ven9 en9 0 pwl(0 0 3.2u 0 3.2001u {vdd})
-ib9 ib9 0 pwl(0 0 3.2u 0 3.2001u {10u/(1+7*slow)})
-x9 avdd9 0 in9 in9 out9p out9n vbcm9 vbcm9 ib9 en9 ota s=4
-vin9 in9 0 0.25
-cl9p out9p 0 1p
-cl9n out9n 0 1p
-r9p out9p 0 1T
-r9n out9n 0 1T
-
-* Pull 50 fC out of CMC early to watch the CMFB restore the common mode
-ikick cmc 0 pulse(0 10u 5n 100p 100p 5n 1)
-
-.control
-set num_threads=1
-save outp outn p2 cmc vbcm i(vdd9)
-tran 0.1n 4.2u
-let vd = v(outp)-v(outn)
-let vc = (v(outp)+v(outn))/2
-
-* settle the 23rd integration within its p2
-meas tran vfin find vd at=2.8735u
-meas tran vstart find vd at=2.8134u
-let err = abs(vd-vfin)
-meas tran tlast when err=150u cross=last from=2.8135u to=2.8735u
-let settle_ns = (tlast-2.8135u)*1e9
-let step_mv = (vfin-vstart)*1e3
-
-* read the common mode at the end of p2
-meas tran vc1 find vc at=0.3735u
-meas tran vc2 find vc at=1.2485u
-meas tran vc3 find vc at=2.8735u
-let vocm_start_mv = vc1*1e3
-let vocm_10clk_mv = vc2*1e3
-let vocm_end_mv = vc3*1e3
-* measure power-down current and wake-up
-let i9 = -i(vdd9)
-meas tran ipd avg i9 from=2u to=3.1u
-meas tran i9fin avg i9 from=4.1u to=4.2u
-let err9 = abs(i9-i9fin)/i9fin
-meas tran twake when err9=0.02 cross=last from=3.2u to=4.2u
-let pd_ua = ipd*1e6
-let iota_ua = i9fin*1e6
-let wake_ns = (twake-3.2u)*1e9
-print pd_ua iota_ua wake_ns
-print settle_ns step_mv vocm_start_mv vocm_10clk_mv vocm_end_mv
-.endc
-.end
