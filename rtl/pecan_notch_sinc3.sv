@@ -16,6 +16,7 @@ module pecan_notch_sinc3 (
     logic signed [16:0] difference1, difference2, difference3;
     logic [4:0] phase;
     logic [1:0] words;
+    logic word_clock;
 
     // Integrate the bit as +1 or -1
     assign sum1 = integrator1 + (bit_q ? 17'sd1 : -17'sd1);
@@ -27,6 +28,11 @@ module pecan_notch_sinc3 (
     assign difference2 = difference1 - delay2;
     assign difference3 = difference2 - delay3;
 
+    // Clock the comb and the output only on the last bit of each word
+    pecan_notch_clock_gate word_gate (
+        .clk(clk), .enable(run && phase == 5'd31), .gated(word_clock)
+    );
+
     // Clear everything while the reset is held, so no state crosses a power-down
     // RUN rises only after the release and falls only with it, so the state stays clear until RUN.
     always_ff @(posedge clk or negedge released)
@@ -34,13 +40,7 @@ module pecan_notch_sinc3 (
             integrator1 <= '0;
             integrator2 <= '0;
             integrator3 <= '0;
-            delay1 <= '0;
-            delay2 <= '0;
-            delay3 <= '0;
             phase <= '0;
-            words <= '0;
-            data <= '0;
-            valid <= 1'b0;
             strobe <= 1'b0;
         end else if (run) begin
             integrator1 <= sum1;
@@ -48,17 +48,25 @@ module pecan_notch_sinc3 (
             integrator3 <= sum3;
             phase <= phase + 5'd1;
             strobe <= phase == 5'd31;
+        end
 
-            // Emit a word on every 32nd bit, flag the third and later
-            if (phase == 5'd31) begin
-                delay1 <= sum3;
-                delay2 <= difference1;
-                delay3 <= difference2;
-                data <= difference3;
-                if (words == 2'd2)
-                    valid <= 1'b1;
-                else
-                    words <= words + 2'd1;
-            end
+    // Emit a word on every 32nd bit, flag the third and later
+    always_ff @(posedge word_clock or negedge released)
+        if (!released) begin
+            delay1 <= '0;
+            delay2 <= '0;
+            delay3 <= '0;
+            words <= '0;
+            data <= '0;
+            valid <= 1'b0;
+        end else begin
+            delay1 <= sum3;
+            delay2 <= difference1;
+            delay3 <= difference2;
+            data <= difference3;
+            if (words == 2'd2)
+                valid <= 1'b1;
+            else
+                words <= words + 2'd1;
         end
 endmodule

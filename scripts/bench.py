@@ -176,7 +176,7 @@ def logic_power(folder, slow, corner):
     # gate-level simulation of the routed netlist
     run_logged(["iverilog", "-g2012", "-s", "power_bench", "-o", work / "power.vvp",
                 ROOT / "benches" / "logic" / "power_bench.sv", results / "6_final.v",
-                STDCELL_VERILOG / "sg13g2_stdcell.v"], work / "iverilog.log")
+                STDCELL_VERILOG / "sg13g2_udp.v", STDCELL_VERILOG / "sg13g2_stdcell.v"], work / "iverilog.log")
     text = run_logged(["vvp", "-n", work / "power.vvp", f"+bits={work / 'bits.txt'}",
                        f"+vcd={work / 'activity.vcd'}", f"+slow={slow}"], work / "simulation.log")
     if f"converted_clocks = {POWER_CLOCKS}" not in text:

@@ -12,6 +12,9 @@ DC_BINS = 4
 
 # A 4-term Blackman-Harris window is a sum of four cosines, so a tone on a bin lands on exactly that bin and
 # three on either side. Signal and DC therefore take seven and four bins, with no leakage beyond.
+# The Delta-Sigma Toolbox's calculateSNR uses a Hann window and three signal bins instead. Hann's sidelobes
+# are only 31 dB down, and the shaped noise out of band lies tens of dB above the in-band floor, so its
+# leakage would be counted as in-band noise. Blackman-Harris keeps every sidelobe 92 dB down.
 SIGNAL_HALF_WIDTH = 3
 BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
 

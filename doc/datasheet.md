@@ -37,7 +37,7 @@ CLK, EN, SLOW ----------------> logic: reset synchroniser, SLOW latch, wake coun
 | VCM | input | AVDD | Reference mid-point, 0.6 V, the input and output common mode |
 | CLK | input | DVDD | Sampling clock, 8 MHz (fast) or 1 MHz (slow), 50% duty. Hold it low while EN is low |
 | EN | input | DVDD | Enable. Low powers the analog blocks down, clears both integrators and resets every flop of the logic |
-| SLOW | input | DVDD | Speed, taken at each wake-up. 1 selects slow mode |
+| SLOW | input | DVDD | Speed, taken at EN's rise. 1 selects slow mode |
 | DATA[16:0] | output | DVDD | Decimated word, two's complement, +32768 at +FS and -32768 at -FS |
 | STROBE | output | DVDD | High for one clock with each new word |
 | VALID | output | DVDD | High from the third word after each wake-up until EN falls |
@@ -68,9 +68,9 @@ circuit senses the zero-current state rather than an edge, and the integrators s
 outputs shorted until RUN. Take words once VALID is high.
 
 A change of speed is a power-down and a wake-up: drop EN, stop the clock, change SLOW and the clock
-frequency, then raise EN. SLOW is taken by the logic at the reset's release, and a change of SLOW while EN is
-high does nothing until the next wake-up. While EN is low the logic passes SLOW straight to the bias, so the
-bias starts in the new speed at EN's rise.
+frequency, then raise EN. While EN is low the logic passes SLOW straight to the bias, and a latch closed by
+EN's rise holds it from then on, so the bias starts in the new speed at EN's rise and a change of SLOW while
+EN is high does nothing until the next wake-up. SLOW must be settled before EN rises.
 
 To power down, drop EN and hold CLK low. The analog supply then draws leakage only (0.014 uA at tt, 0.41 uA
 hot), and the logic holds its reset state.
@@ -78,6 +78,68 @@ hot), and the logic holds its reset state.
 In a clock the first integrator samples the input on Cs1 while CLK is high, and the comparator decides at the
 fall of CLK. While CLK is low the bottom plates of Cs1 go to VREFP or VREFN by the decision. The reference
 therefore supplies charge every clock, and its buffer must settle each step within the low half of the clock.
+
+## Integration
+
+### Analog top and logic
+
+The analog blocks are the subcircuit `pecan_notch` in `spice/pecan_notch.spice`, and the logic is the
+module `pecan_notch_logic` in `rtl/`. You join them as follows. Every other port of either side is a port
+of the ADC.
+
+| analog port (`pecan_notch`) | logic port (`pecan_notch_logic`) | ADC port |
+|---|---|---|
+| CLK | CLK | CLK |
+| EN | EN | EN |
+| SLOW (the bias's speed) | SLOWQ | |
+| | SLOW | SLOW |
+| RUN | RUN | RUN |
+| BS | BS | BS |
+| | DATA[16:0], STROBE, VALID | DATA[16:0], STROBE, VALID |
+
+The first integrator also has a port BZ, which selects a middle DAC level (its sampling capacitors' bottom
+plates shorted to each other in the low phase). `pecan_notch` ties it to DVSS, so the loop is single-bit.
+
+### Input
+
+Each input sees the 0.5 pF sampling capacitor Cs1 switched at the clock. Its bottom plate goes from the
+reference to the input while CLK is high, so the input supplies Cs1 times that difference every clock. As a
+resistor to the reference level this is 1/(fs Cs1) on each input.
+
+| mode | clock | equivalent resistance, each input |
+|---|---|---|
+| fast | 8 MHz | 250 kOhm |
+| slow | 1 MHz | 2 MOhm |
+
+The benches drive each input through 100 Ohm with 1 pF to ground. By calculation from Cs1 and the input
+switch's 7 kOhm at the slow corner (runs/ron_slow.txt), a source resistance up to about 10 kOhm still lets
+the sampled charge settle to 0.1% within the 60 ns high half of the clock in fast mode.
+
+### Reference
+
+While CLK is low the bottom plates of Cs1 go to VREFP and VREFN. Each line then supplies at most
+Cs1 (VREFP - VREFN) = 0.3 pC in one clock, and must settle within the DAC's window (59.2 ns at the slow
+corner in fast mode, from the settle bench). The benches give each line 20 Ohm of source resistance and
+10 pF of decoupling, which settles each step in well under a nanosecond. A buffer with less decoupling
+must settle the same step to 0.1% (0.6 mV) within that window. The mean reference current at +0.3 FS is
+given under Performance.
+
+### Clock
+
+Every bench drives CLK with a 50% duty cycle and 100 ps edges through 50 Ohm. The first integrator settles
+in the low half and the second in the high half, and the settling times leave about 14 ns of each window at
+the slow corner in fast mode (44.8 ns of 59.2 ns for the first, extracted, and 42.9 ns of 59.6 ns for the
+second, schematic, from the settle and settle2 benches). Keep the duty cycle within 40% to 60% in both
+speeds, since the bias current and so the settling scale with the clock. Slower edges than 100 ps delay every
+phase alike and were not simulated.
+
+### Decimator
+
+The sinc3 filter's response is (sin(pi f M / fs) / (M sin(pi f / fs)))^3 with M = 32. It droops by 0.43 dB
+at fBW/5, 2.73 dB at fBW/2 and 11.76 dB at the band edge fBW, which is the output word rate's Nyquist
+frequency. Its group delay is 3 (M - 1) / 2 = 46.5 clocks (5.8 us fast, 46.5 us slow), and a word is
+taken on every 32nd registered bit. Correct the droop in the microcontroller where the application needs a
+flat band.
 
 ## Performance
 
