@@ -18,6 +18,23 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym) scripts
 	@mkdir -p $(@D)
 	scripts/netlist_cell.sh $* $@
 
+# leaf schematics against their netlists at REV, recorded under runs/, and the OTA's picture in doc/
+.PHONY: schematic-match schematic-png
+REV ?= 06de9b6
+
+schematic-match:
+	@mkdir -p runs
+	@status=0; rm -f runs/schematic_match.txt; \
+	echo "# xschem leaf cells, work tree against $(REV), compared by netgen" | tee runs/schematic_match.txt; \
+	for cell in $(CELLS); do \
+	  line=$$(scripts/schematic_match.sh $$cell $(REV)) || status=1; \
+	  echo "$$line" | tee -a runs/schematic_match.txt; \
+	done; \
+	exit $$status
+
+schematic-png:
+	scripts/schematic_png.sh ota doc/ota_schematic.png
+
 # first integrator with its children, the schematic that its layout is compared with
 int1-schematic: build/spice/int1.spice
 

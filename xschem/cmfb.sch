@@ -4,164 +4,220 @@ K {}
 V {}
 S {}
 E {}
-T {cmfb} -400 -420 0 0 0.5 0.5 {}
-T {Switch widths scale with s, so the refresh time constant is the same for both sizes} -400 -360 0 0 0.25 0.25 {}
-C {iopin.sym} -400 -200 0 1 {name=p1 lab=AVDD}
-C {iopin.sym} -400 -170 0 1 {name=p2 lab=AVSS}
-C {ipin.sym} -400 -140 0 0 {name=p3 lab=OUTP}
-C {ipin.sym} -400 -110 0 0 {name=p4 lab=OUTN}
-C {ipin.sym} -400 -80 0 0 {name=p5 lab=VCM}
-C {ipin.sym} -400 -50 0 0 {name=p6 lab=VBCM}
-C {iopin.sym} -400 -20 0 1 {name=p7 lab=CMC}
-C {ipin.sym} -400 10 0 0 {name=p8 lab=PA}
-C {ipin.sym} -400 40 0 0 {name=p9 lab=PAB}
-C {ipin.sym} -400 70 0 0 {name=p10 lab=PB}
-C {ipin.sym} -400 100 0 0 {name=p11 lab=PBB}
-C {iopin.sym} -400 130 0 1 {name=p12 lab=TP}
-C {iopin.sym} -400 160 0 1 {name=p13 lab=BP}
-C {iopin.sym} -400 190 0 1 {name=p14 lab=TN}
-C {iopin.sym} -400 220 0 1 {name=p15 lab=BN}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCP
+T {cmfb} -180 -200 0 0 0.5 0.5 {}
+T {Switch widths scale with s, so the refresh time constant is the same for both sizes} -180 -140 0 0 0.25 0.25 {}
+T {In PA each Cs takes the difference of VCM and VBCM, and in PB it joins the hold cap between its output and CMC} -180 -115 0 0 0.25 0.25 {}
+C {iopin.sym} 60 -80 0 1 {name=p1 lab=AVDD}
+C {iopin.sym} 60 80 0 1 {name=p2 lab=AVSS}
+C {ipin.sym} 600 0 0 1 {name=p3 lab=OUTP}
+C {ipin.sym} 600 780 0 1 {name=p4 lab=OUTN}
+C {ipin.sym} -180 390 0 0 {name=p5 lab=VCM}
+C {ipin.sym} -40 390 0 0 {name=p6 lab=VBCM}
+C {iopin.sym} 600 390 0 0 {name=p7 lab=CMC}
+C {ipin.sym} 80 -60 0 1 {name=p8 lab=PA}
+C {ipin.sym} 80 60 0 1 {name=p9 lab=PAB}
+C {ipin.sym} 360 -60 0 0 {name=p10 lab=PB}
+C {ipin.sym} 360 60 0 0 {name=p11 lab=PBB}
+C {iopin.sym} 220 -60 0 0 {name=p12 lab=TP}
+C {iopin.sym} 220 320 0 0 {name=p13 lab=BP}
+C {iopin.sym} 220 840 0 0 {name=p14 lab=TN}
+C {iopin.sym} 220 460 0 0 {name=p15 lab=BN}
+C {sg13g2_pr/cap_cmim.sym} 540 130 0 1 {name=CCP
 model=cap_cmim
 w=4.03u
 l=4.03u
 m=\{s*2\}
 spiceprefix=X
 }
-C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=OUTP}
-C {lab_pin.sym} 0 30 0 1 {name=l2 lab=CMC}
-T {hold cap, two units per s} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=CSP
+T {hold cap, two
+units per s} 555 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 220 130 0 0 {name=CSP
 model=cap_cmim
 w=4.03u
 l=4.03u
 m=\{s\}
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -30 0 1 {name=l3 lab=TP}
-C {lab_pin.sym} 320 30 0 1 {name=l4 lab=BP}
-T {refresh cap, half of the hold cap} 280 50 0 0 0.15 0.15 {}
-C {tgate.sym} 640 0 0 0 {name=XAPT
+T {refresh cap,
+half of the
+hold cap} 235 160 0 0 0.2 0.2 {}
+C {tgate.sym} 80 0 0 1 {name=XAPT
 wn=\{s*0.5u\}
 wp=\{s*0.5u\}
 ngn=1
 ngp=1
 }
-C {lab_pin.sym} 600 0 0 0 {name=l5 lab=TP}
-C {lab_pin.sym} 680 0 0 1 {name=l6 lab=VCM}
-C {lab_pin.sym} 640 -40 0 0 {name=l7 lab=PA}
-C {lab_pin.sym} 640 40 0 1 {name=l8 lab=PAB}
-C {lab_pin.sym} 660 -40 0 1 {name=l9 lab=AVDD}
-C {lab_pin.sym} 660 40 0 1 {name=l10 lab=AVSS}
-T {about 3 ns with Cs at 0.6 V when cold} 600 50 0 0 0.15 0.15 {}
-C {tgate.sym} 960 0 0 0 {name=XAPB
+T {about 3 ns with Cs
+at 0.6 V when cold} -130 -60 0 0 0.2 0.2 {}
+C {tgate.sym} 80 260 0 1 {name=XAPB
 wn=\{s*0.5u\}
 wp=\{s*0.5u\}
 ngn=1
 ngp=1
 }
-C {lab_pin.sym} 920 0 0 0 {name=l11 lab=BP}
-C {lab_pin.sym} 1000 0 0 1 {name=l12 lab=VBCM}
-C {lab_pin.sym} 960 -40 0 0 {name=l13 lab=PA}
-C {lab_pin.sym} 960 40 0 1 {name=l14 lab=PAB}
-C {lab_pin.sym} 980 -40 0 1 {name=l15 lab=AVDD}
-C {lab_pin.sym} 980 40 0 1 {name=l16 lab=AVSS}
-T {NMOS carries VBCM, same size for equal injection} 920 50 0 0 0.15 0.15 {}
-C {tgate.sym} 1280 0 0 0 {name=XBPT
+C {lab_pin.sym} 80 200 0 1 {name=l1 lab=PA}
+C {lab_pin.sym} 80 320 0 1 {name=l2 lab=PAB}
+C {lab_pin.sym} 60 180 0 0 {name=l3 lab=AVDD}
+C {lab_pin.sym} 60 340 0 0 {name=l4 lab=AVSS}
+T {NMOS carries VBCM,
+same size for
+equal injection} -130 195 0 0 0.2 0.2 {}
+C {tgate.sym} 360 0 0 0 {name=XBPT
 wn=\{s*0.5u\}
 wp=\{s*0.5u\}
 ngn=1
 ngp=1
 }
-C {lab_pin.sym} 1240 0 0 0 {name=l17 lab=TP}
-C {lab_pin.sym} 1320 0 0 1 {name=l18 lab=OUTP}
-C {lab_pin.sym} 1280 -40 0 0 {name=l19 lab=PB}
-C {lab_pin.sym} 1280 40 0 1 {name=l20 lab=PBB}
-C {lab_pin.sym} 1300 -40 0 1 {name=l21 lab=AVDD}
-C {lab_pin.sym} 1300 40 0 1 {name=l22 lab=AVSS}
-T {same size as the VCM switch} 1240 50 0 0 0.15 0.15 {}
-C {tgate.sym} 1600 0 0 0 {name=XBPB
+C {lab_pin.sym} 380 -80 0 1 {name=l5 lab=AVDD}
+C {lab_pin.sym} 380 80 0 1 {name=l6 lab=AVSS}
+T {same size as the
+VCM switch} 410 -55 0 0 0.2 0.2 {}
+C {tgate.sym} 360 260 0 0 {name=XBPB
 wn=\{s*0.5u\}
 wp=\{s*0.5u\}
 ngn=1
 ngp=1
 }
-C {lab_pin.sym} 1560 0 0 0 {name=l23 lab=BP}
-C {lab_pin.sym} 1640 0 0 1 {name=l24 lab=CMC}
-C {lab_pin.sym} 1600 -40 0 0 {name=l25 lab=PB}
-C {lab_pin.sym} 1600 40 0 1 {name=l26 lab=PBB}
-C {lab_pin.sym} 1620 -40 0 1 {name=l27 lab=AVDD}
-C {lab_pin.sym} 1620 40 0 1 {name=l28 lab=AVSS}
-T {same size as the VBCM switch} 1560 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 240 0 0 {name=CCN
+C {lab_pin.sym} 360 200 0 0 {name=l7 lab=PB}
+C {lab_pin.sym} 360 320 0 0 {name=l8 lab=PBB}
+C {lab_pin.sym} 380 180 0 1 {name=l9 lab=AVDD}
+C {lab_pin.sym} 380 340 0 1 {name=l10 lab=AVSS}
+T {same size as the
+VBCM switch} 410 275 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 540 650 2 0 {name=CCN
 model=cap_cmim
 w=4.03u
 l=4.03u
 m=\{s*2\}
 spiceprefix=X
 }
-C {lab_pin.sym} 0 210 0 1 {name=l29 lab=OUTN}
-C {lab_pin.sym} 0 270 0 1 {name=l30 lab=CMC}
-T {hold cap, two units per s} -40 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 320 240 0 0 {name=CSN
+T {hold cap, two
+units per s} 555 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 220 650 2 1 {name=CSN
 model=cap_cmim
 w=4.03u
 l=4.03u
 m=\{s\}
 spiceprefix=X
 }
-C {lab_pin.sym} 320 210 0 1 {name=l31 lab=TN}
-C {lab_pin.sym} 320 270 0 1 {name=l32 lab=BN}
-T {refresh cap, half of the hold cap} 280 290 0 0 0.15 0.15 {}
-C {tgate.sym} 640 240 0 0 {name=XANT
+T {refresh cap,
+half of the
+hold cap} 235 690 0 0 0.2 0.2 {}
+C {tgate.sym} 80 780 0 1 {name=XANT
 wn=\{s*0.5u\}
 wp=\{s*0.5u\}
 ngn=1
 ngp=1
 }
-C {lab_pin.sym} 600 240 0 0 {name=l33 lab=TN}
-C {lab_pin.sym} 680 240 0 1 {name=l34 lab=VCM}
-C {lab_pin.sym} 640 200 0 0 {name=l35 lab=PA}
-C {lab_pin.sym} 640 280 0 1 {name=l36 lab=PAB}
-C {lab_pin.sym} 660 200 0 1 {name=l37 lab=AVDD}
-C {lab_pin.sym} 660 280 0 1 {name=l38 lab=AVSS}
-T {about 3 ns with Cs at 0.6 V when cold} 600 290 0 0 0.15 0.15 {}
-C {tgate.sym} 960 240 0 0 {name=XANB
+C {lab_pin.sym} 80 720 0 1 {name=l11 lab=PA}
+C {lab_pin.sym} 80 840 0 1 {name=l12 lab=PAB}
+C {lab_pin.sym} 60 700 0 0 {name=l13 lab=AVDD}
+C {lab_pin.sym} 60 860 0 0 {name=l14 lab=AVSS}
+T {about 3 ns with Cs
+at 0.6 V when cold} -130 815 0 0 0.2 0.2 {}
+C {tgate.sym} 80 520 0 1 {name=XANB
 wn=\{s*0.5u\}
 wp=\{s*0.5u\}
 ngn=1
 ngp=1
 }
-C {lab_pin.sym} 920 240 0 0 {name=l39 lab=BN}
-C {lab_pin.sym} 1000 240 0 1 {name=l40 lab=VBCM}
-C {lab_pin.sym} 960 200 0 0 {name=l41 lab=PA}
-C {lab_pin.sym} 960 280 0 1 {name=l42 lab=PAB}
-C {lab_pin.sym} 980 200 0 1 {name=l43 lab=AVDD}
-C {lab_pin.sym} 980 280 0 1 {name=l44 lab=AVSS}
-T {NMOS carries VBCM, same size for equal injection} 920 290 0 0 0.15 0.15 {}
-C {tgate.sym} 1280 240 0 0 {name=XBNT
+C {lab_pin.sym} 80 460 0 1 {name=l15 lab=PA}
+C {lab_pin.sym} 80 580 0 1 {name=l16 lab=PAB}
+C {lab_pin.sym} 60 440 0 0 {name=l17 lab=AVDD}
+C {lab_pin.sym} 60 600 0 0 {name=l18 lab=AVSS}
+T {NMOS carries VBCM,
+same size for
+equal injection} -130 535 0 0 0.2 0.2 {}
+C {tgate.sym} 360 780 0 0 {name=XBNT
 wn=\{s*0.5u\}
 wp=\{s*0.5u\}
 ngn=1
 ngp=1
 }
-C {lab_pin.sym} 1240 240 0 0 {name=l45 lab=TN}
-C {lab_pin.sym} 1320 240 0 1 {name=l46 lab=OUTN}
-C {lab_pin.sym} 1280 200 0 0 {name=l47 lab=PB}
-C {lab_pin.sym} 1280 280 0 1 {name=l48 lab=PBB}
-C {lab_pin.sym} 1300 200 0 1 {name=l49 lab=AVDD}
-C {lab_pin.sym} 1300 280 0 1 {name=l50 lab=AVSS}
-T {same size as the VCM switch} 1240 290 0 0 0.15 0.15 {}
-C {tgate.sym} 1600 240 0 0 {name=XBNB
+C {lab_pin.sym} 360 720 0 0 {name=l19 lab=PB}
+C {lab_pin.sym} 360 840 0 0 {name=l20 lab=PBB}
+C {lab_pin.sym} 380 700 0 1 {name=l21 lab=AVDD}
+C {lab_pin.sym} 380 860 0 1 {name=l22 lab=AVSS}
+T {same size as the
+VCM switch} 410 815 0 0 0.2 0.2 {}
+C {tgate.sym} 360 520 0 0 {name=XBNB
 wn=\{s*0.5u\}
 wp=\{s*0.5u\}
 ngn=1
 ngp=1
 }
-C {lab_pin.sym} 1560 240 0 0 {name=l51 lab=BN}
-C {lab_pin.sym} 1640 240 0 1 {name=l52 lab=CMC}
-C {lab_pin.sym} 1600 200 0 0 {name=l53 lab=PB}
-C {lab_pin.sym} 1600 280 0 1 {name=l54 lab=PBB}
-C {lab_pin.sym} 1620 200 0 1 {name=l55 lab=AVDD}
-C {lab_pin.sym} 1620 280 0 1 {name=l56 lab=AVSS}
-T {same size as the VBCM switch} 1560 290 0 0 0.15 0.15 {}
+C {lab_pin.sym} 360 460 0 0 {name=l23 lab=PB}
+C {lab_pin.sym} 360 580 0 0 {name=l24 lab=PBB}
+C {lab_pin.sym} 380 440 0 1 {name=l25 lab=AVDD}
+C {lab_pin.sym} 380 600 0 1 {name=l26 lab=AVSS}
+T {same size as the
+VBCM switch} 410 465 0 0 0.2 0.2 {}
+N -180 0 40 0 {}
+N -180 0 -180 390 {}
+N -180 390 -180 780 {}
+N -180 780 40 780 {}
+N -40 260 40 260 {}
+N -40 260 -40 390 {}
+N -40 390 -40 520 {}
+N -40 520 40 520 {}
+N 120 0 220 0 {}
+N 220 0 320 0 {}
+N 220 0 220 100 {}
+N 220 0 220 -60 {}
+N 400 0 540 0 {}
+N 540 0 540 100 {}
+N 540 0 600 0 {}
+N 120 260 220 260 {}
+N 220 260 320 260 {}
+N 220 160 220 260 {}
+N 220 260 220 320 {}
+N 400 260 540 260 {}
+N 540 160 540 260 {}
+N 540 260 540 390 {}
+N 540 390 540 520 {}
+N 540 390 600 390 {}
+N 400 520 540 520 {}
+N 540 520 540 620 {}
+N 120 520 220 520 {}
+N 220 520 320 520 {}
+N 220 520 220 620 {}
+N 220 520 220 460 {}
+N 120 780 220 780 {}
+N 220 780 320 780 {}
+N 220 680 220 780 {}
+N 220 780 220 840 {}
+N 400 780 540 780 {}
+N 540 680 540 780 {}
+N 540 780 600 780 {}
+N 80 -40 80 -60 {}
+N 60 -40 60 -80 {}
+N 80 40 80 60 {}
+N 60 40 60 80 {}
+N 80 220 80 200 {}
+N 60 220 60 180 {}
+N 80 300 80 320 {}
+N 60 300 60 340 {}
+N 360 -40 360 -60 {}
+N 380 -40 380 -80 {}
+N 360 40 360 60 {}
+N 380 40 380 80 {}
+N 360 220 360 200 {}
+N 380 220 380 180 {}
+N 360 300 360 320 {}
+N 380 300 380 340 {}
+N 80 740 80 720 {}
+N 60 740 60 700 {}
+N 80 820 80 840 {}
+N 60 820 60 860 {}
+N 80 480 80 460 {}
+N 60 480 60 440 {}
+N 80 560 80 580 {}
+N 60 560 60 600 {}
+N 360 740 360 720 {}
+N 380 740 380 700 {}
+N 360 820 360 840 {}
+N 380 820 380 860 {}
+N 360 480 360 460 {}
+N 380 480 380 440 {}
+N 360 560 360 580 {}
+N 380 560 380 600 {}

@@ -4,22 +4,29 @@ K {}
 V {}
 S {}
 E {}
-T {ota} -400 -420 0 0 0.5 0.5 {}
-T {Signal and bias devices scale with s through m, and s = 1 is a quarter of the full OTA. The EN inverter and clamps stay at m = 1} -400 -360 0 0 0.25 0.25 {}
-T {Each booster holds its folding node at the NCX replica level, so the sinks see the drain voltage of their replicas} -400 -330 0 0 0.25 0.25 {}
-T {EN low pulls every PMOS gate to AVDD and every NMOS gate to AVSS, so only leakage flows} -400 -300 0 0 0.25 0.25 {}
-T {CMC is left to the CMFB, whose capacitors hold it through power-down} -400 -270 0 0 0.25 0.25 {}
-C {iopin.sym} -400 -200 0 1 {name=p1 lab=AVDD}
-C {iopin.sym} -400 -170 0 1 {name=p2 lab=AVSS}
-C {ipin.sym} -400 -140 0 0 {name=p3 lab=INP}
-C {ipin.sym} -400 -110 0 0 {name=p4 lab=INN}
-C {opin.sym} -400 -80 0 1 {name=p5 lab=OUTP}
-C {opin.sym} -400 -50 0 1 {name=p6 lab=OUTN}
-C {ipin.sym} -400 -20 0 0 {name=p7 lab=CMC}
-C {opin.sym} -400 10 0 1 {name=p8 lab=VBCM}
-C {iopin.sym} -400 40 0 1 {name=p9 lab=IB}
-C {ipin.sym} -400 70 0 0 {name=p10 lab=EN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB
+T {ota} -110 18 0 0 0.5 0.5 {}
+T {Folded cascode: PMOS input pair MP1, MP2 with the tail MPT, PMOS sources
+and cascodes on top, NMOS cascodes boosted by MNBP, MNBN, NMOS sinks below} -120 440 0 0 0.2 0.2 {}
+T {Signal and bias devices scale with s through m, and s = 1 is a quarter of
+the full OTA. The EN inverter and clamps stay at m = 1} -120 470 0 0 0.2 0.2 {}
+T {Each booster holds its folding node at the NCX replica level, so the sinks
+see the drain voltage of their replicas} -120 500 0 0 0.2 0.2 {}
+T {EN low pulls every PMOS gate to AVDD and every NMOS gate to AVSS,
+so only leakage flows} -120 530 0 0 0.2 0.2 {}
+T {CMC is left to the CMFB, whose capacitors hold it through power-down} -120 560 0 0 0.2 0.2 {}
+T {Bulks: NMOS at AVSS, PMOS at AVDD, input pair at TAIL (hidden labels)} -120 578 0 0 0.2 0.2 {}
+T {Bias: IB mirror, NC and NCX replicas, NB and PC cascode bias, VBCM replica of the output branch, EN inverter and clamps} -120 642 0 0 0.25 0.25 {}
+C {iopin.sym} -40 0 0 1 {name=p1 lab=AVDD}
+C {iopin.sym} -40 620 0 1 {name=p2 lab=AVSS}
+C {ipin.sym} -20 210 0 0 {name=p3 lab=INP}
+C {ipin.sym} 200 210 0 0 {name=p4 lab=INN}
+C {opin.sym} 540 210 0 0 {name=p5 lab=OUTP}
+C {opin.sym} 1140 210 0 0 {name=p6 lab=OUTN}
+C {ipin.sym} 660 510 0 0 {name=p7 lab=CMC}
+C {opin.sym} 1540 965 0 0 {name=p8 lab=VBCM}
+C {iopin.sym} -80 830 0 1 {name=p9 lab=IB}
+C {ipin.sym} -20 1100 0 0 {name=p10 lab=EN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 760 0 0 {name=MPB
 l=1u
 w=4u
 ng=1
@@ -27,12 +34,10 @@ m=\{s*1\}
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=IB}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=AVDD}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=AVDD}
-T {IB diode, unit of every PMOS mirror} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=MPT
+C {lab_pin.sym} 20 760 0 1 {name=b1 lab=AVDD hide_texts=true}
+T {IB diode, unit of
+every PMOS mirror} 30 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 60 0 0 {name=MPT
 l=1u
 w=4u
 ng=1
@@ -40,12 +45,11 @@ m=\{s*8\}
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 30 0 1 {name=l5 lab=TAIL}
-C {lab_pin.sym} 300 0 0 0 {name=l6 lab=IB}
-C {lab_pin.sym} 340 -30 0 1 {name=l7 lab=AVDD}
-C {lab_pin.sym} 340 0 0 1 {name=l8 lab=AVDD}
-T {tail, 8 units for the input gm} 280 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MP1
+C {lab_pin.sym} 80 60 0 0 {name=l1 lab=IB}
+C {lab_pin.sym} 120 60 0 1 {name=b2 lab=AVDD hide_texts=true}
+T {tail, 8 units
+for the input gm} 130 98 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 210 0 0 {name=MP1
 l=0.4u
 w=12u
 ng=2
@@ -53,12 +57,11 @@ m=\{s*1\}
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 660 30 0 1 {name=l9 lab=FN}
-C {lab_pin.sym} 620 0 0 0 {name=l10 lab=INP}
-C {lab_pin.sym} 660 -30 0 1 {name=l11 lab=TAIL}
-C {lab_pin.sym} 660 0 0 1 {name=l12 lab=TAIL}
-T {input, wide for weak inversion gm and tail headroom} 600 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MP2
+C {lab_pin.sym} 20 210 0 1 {name=b3 lab=TAIL hide_texts=true}
+T {input, wide for weak
+inversion gm and
+tail headroom} 30 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 210 0 0 {name=MP2
 l=0.4u
 w=12u
 ng=2
@@ -66,12 +69,10 @@ m=\{s*1\}
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 30 0 1 {name=l13 lab=FP}
-C {lab_pin.sym} 940 0 0 0 {name=l14 lab=INN}
-C {lab_pin.sym} 980 -30 0 1 {name=l15 lab=TAIL}
-C {lab_pin.sym} 980 0 0 1 {name=l16 lab=TAIL}
-T {input, matched to MP1} 920 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MNSP
+C {lab_pin.sym} 240 210 0 1 {name=b4 lab=TAIL hide_texts=true}
+T {input, matched
+to MP1} 250 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 510 0 0 {name=MNSP
 l=1u
 w=1u
 ng=1
@@ -79,12 +80,11 @@ m=\{s*4\}
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 -30 0 1 {name=l17 lab=FP}
-C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=NB}
-C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=AVSS}
-C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=AVSS}
-T {fixed half of the folding sink} 1240 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNSN
+C {lab_pin.sym} 440 510 0 0 {name=l2 lab=NB}
+C {lab_pin.sym} 480 510 0 1 {name=b5 lab=AVSS hide_texts=true}
+T {fixed half of the
+folding sink} 490 552 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 510 0 0 {name=MNSN
 l=1u
 w=1u
 ng=1
@@ -92,12 +92,11 @@ m=\{s*4\}
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=FN}
-C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=NB}
-C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=AVSS}
-C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=AVSS}
-T {fixed half of the folding sink} 1560 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MNKP
+C {lab_pin.sym} 1040 510 0 0 {name=l3 lab=NB}
+C {lab_pin.sym} 1080 510 0 1 {name=b6 lab=AVSS hide_texts=true}
+T {fixed half of the
+folding sink} 1090 552 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 510 0 0 {name=MNKP
 l=1u
 w=1u
 ng=1
@@ -105,12 +104,10 @@ m=\{s*4\}
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 210 0 1 {name=l25 lab=FP}
-C {lab_pin.sym} -20 240 0 0 {name=l26 lab=CMC}
-C {lab_pin.sym} 20 270 0 1 {name=l27 lab=AVSS}
-C {lab_pin.sym} 20 240 0 1 {name=l28 lab=AVSS}
-T {common-mode half of the sink} -40 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 240 0 0 {name=MNKN
+C {lab_pin.sym} 700 510 0 1 {name=b7 lab=AVSS hide_texts=true}
+T {common-mode half
+of the sink} 710 552 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 510 0 0 {name=MNKN
 l=1u
 w=1u
 ng=1
@@ -118,12 +115,11 @@ m=\{s*4\}
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 210 0 1 {name=l29 lab=FN}
-C {lab_pin.sym} 300 240 0 0 {name=l30 lab=CMC}
-C {lab_pin.sym} 340 270 0 1 {name=l31 lab=AVSS}
-C {lab_pin.sym} 340 240 0 1 {name=l32 lab=AVSS}
-T {common-mode half of the sink} 280 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 240 0 0 {name=MNCP
+C {lab_pin.sym} 1260 510 0 0 {name=l4 lab=CMC}
+C {lab_pin.sym} 1300 510 0 1 {name=b8 lab=AVSS hide_texts=true}
+T {common-mode half
+of the sink} 1310 552 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 270 0 1 {name=MNCP
 l=0.6u
 w=6u
 ng=1
@@ -131,12 +127,10 @@ m=\{s*1\}
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 660 210 0 1 {name=l33 lab=OUTP}
-C {lab_pin.sym} 620 240 0 0 {name=l34 lab=NGP}
-C {lab_pin.sym} 660 270 0 1 {name=l35 lab=FP}
-C {lab_pin.sym} 660 240 0 1 {name=l36 lab=AVSS}
-T {NMOS cascode, its gate driven by the booster} 600 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 240 0 0 {name=MNCN
+C {lab_pin.sym} 480 270 0 0 {name=b9 lab=AVSS hide_texts=true}
+T {NMOS cascode, its gate
+driven by the booster} 535 226 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 270 0 1 {name=MNCN
 l=0.6u
 w=6u
 ng=1
@@ -144,12 +138,10 @@ m=\{s*1\}
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 210 0 1 {name=l37 lab=OUTN}
-C {lab_pin.sym} 940 240 0 0 {name=l38 lab=NGN}
-C {lab_pin.sym} 980 270 0 1 {name=l39 lab=FN}
-C {lab_pin.sym} 980 240 0 1 {name=l40 lab=AVSS}
-T {NMOS cascode, its gate driven by the booster} 920 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 240 0 0 {name=MPSP
+C {lab_pin.sym} 1080 270 0 0 {name=b10 lab=AVSS hide_texts=true}
+T {NMOS cascode, its gate
+driven by the booster} 1135 226 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 60 0 0 {name=MPSP
 l=1u
 w=4u
 ng=1
@@ -157,12 +149,11 @@ m=\{s*4\}
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 270 0 1 {name=l41 lab=SP}
-C {lab_pin.sym} 1260 240 0 0 {name=l42 lab=IB}
-C {lab_pin.sym} 1300 210 0 1 {name=l43 lab=AVDD}
-C {lab_pin.sym} 1300 240 0 1 {name=l44 lab=AVDD}
-T {top source, 4 units set the slew current} 1240 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 240 0 0 {name=MPSN
+C {lab_pin.sym} 440 60 0 0 {name=l5 lab=IB}
+C {lab_pin.sym} 480 60 0 1 {name=b11 lab=AVDD hide_texts=true}
+T {top source, 4 units
+set the slew current} 490 97 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 60 0 0 {name=MPSN
 l=1u
 w=4u
 ng=1
@@ -170,12 +161,11 @@ m=\{s*4\}
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 270 0 1 {name=l45 lab=SN}
-C {lab_pin.sym} 1580 240 0 0 {name=l46 lab=IB}
-C {lab_pin.sym} 1620 210 0 1 {name=l47 lab=AVDD}
-C {lab_pin.sym} 1620 240 0 1 {name=l48 lab=AVDD}
-T {top source, 4 units set the slew current} 1560 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MPCP
+C {lab_pin.sym} 1040 60 0 0 {name=l6 lab=IB}
+C {lab_pin.sym} 1080 60 0 1 {name=b12 lab=AVDD hide_texts=true}
+T {top source, 4 units
+set the slew current} 1090 97 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 150 0 0 {name=MPCP
 l=0.3u
 w=4u
 ng=1
@@ -183,12 +173,12 @@ m=\{s*2\}
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 510 0 1 {name=l49 lab=OUTP}
-C {lab_pin.sym} -20 480 0 0 {name=l50 lab=PC}
-C {lab_pin.sym} 20 450 0 1 {name=l51 lab=SP}
-C {lab_pin.sym} 20 480 0 1 {name=l52 lab=AVDD}
-T {PMOS cascode, weak inversion for swing} -40 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 480 0 0 {name=MPCN
+C {lab_pin.sym} 440 150 0 0 {name=l7 lab=PC}
+C {lab_pin.sym} 480 150 0 1 {name=b13 lab=AVDD hide_texts=true}
+T {PMOS cascode,
+weak inversion
+for swing} 340 165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 150 0 0 {name=MPCN
 l=0.3u
 w=4u
 ng=1
@@ -196,12 +186,12 @@ m=\{s*2\}
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 510 0 1 {name=l53 lab=OUTN}
-C {lab_pin.sym} 300 480 0 0 {name=l54 lab=PC}
-C {lab_pin.sym} 340 450 0 1 {name=l55 lab=SN}
-C {lab_pin.sym} 340 480 0 1 {name=l56 lab=AVDD}
-T {PMOS cascode, weak inversion for swing} 280 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 480 0 0 {name=MPL1
+C {lab_pin.sym} 1040 150 0 0 {name=l8 lab=PC}
+C {lab_pin.sym} 1080 150 0 1 {name=b14 lab=AVDD hide_texts=true}
+T {PMOS cascode,
+weak inversion
+for swing} 940 165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 760 0 0 {name=MPL1
 l=1u
 w=4u
 ng=1
@@ -209,12 +199,10 @@ m=\{s*1\}
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 660 510 0 1 {name=l57 lab=NB}
-C {lab_pin.sym} 620 480 0 0 {name=l58 lab=IB}
-C {lab_pin.sym} 660 450 0 1 {name=l59 lab=AVDD}
-C {lab_pin.sym} 660 480 0 1 {name=l60 lab=AVDD}
-T {one unit feeds the NB replica} 600 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 480 0 0 {name=MNL1C
+C {lab_pin.sym} 600 760 0 0 {name=l9 lab=IB}
+C {lab_pin.sym} 640 760 0 1 {name=b15 lab=AVDD hide_texts=true}
+T {one unit feeds the NB replica} 650 797 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 900 0 0 {name=MNL1C
 l=0.6u
 w=3u
 ng=1
@@ -222,12 +210,11 @@ m=\{s*1\}
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 450 0 1 {name=l61 lab=NB}
-C {lab_pin.sym} 940 480 0 0 {name=l62 lab=NC}
-C {lab_pin.sym} 980 510 0 1 {name=l63 lab=L1}
-C {lab_pin.sym} 980 480 0 1 {name=l64 lab=AVSS}
-T {cascode replica, wide because narrow devices sit at a higher threshold} 920 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 480 0 0 {name=MNL1
+C {lab_pin.sym} 640 900 0 1 {name=b16 lab=AVSS hide_texts=true}
+T {cascode replica, wide
+because narrow devices
+sit at a higher threshold} 760 885 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1170 0 1 {name=MNL1
 l=1u
 w=1u
 ng=1
@@ -235,12 +222,10 @@ m=\{s*1\}
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 450 0 1 {name=l65 lab=L1}
-C {lab_pin.sym} 1260 480 0 0 {name=l66 lab=NB}
-C {lab_pin.sym} 1300 510 0 1 {name=l67 lab=AVSS}
-C {lab_pin.sym} 1300 480 0 1 {name=l68 lab=AVSS}
-T {one sink unit, same geometry as the sinks} 1240 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 480 0 0 {name=MPL2
+C {lab_pin.sym} 640 1170 0 0 {name=b17 lab=AVSS hide_texts=true}
+T {one sink unit, same
+geometry as the sinks} 690 1185 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 760 0 0 {name=MPL2
 l=1u
 w=4u
 ng=1
@@ -248,12 +233,10 @@ m=\{s*1\}
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 510 0 1 {name=l69 lab=L2P}
-C {lab_pin.sym} 1580 480 0 0 {name=l70 lab=IB}
-C {lab_pin.sym} 1620 450 0 1 {name=l71 lab=AVDD}
-C {lab_pin.sym} 1620 480 0 1 {name=l72 lab=AVDD}
-T {one unit of the top source} 1560 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=MPL2C
+C {lab_pin.sym} 1340 760 0 0 {name=l10 lab=IB}
+C {lab_pin.sym} 1380 760 0 1 {name=b18 lab=AVDD hide_texts=true}
+T {one unit of the top source} 1390 797 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 900 0 0 {name=MPL2C
 l=0.3u
 w=2u
 ng=1
@@ -261,12 +244,11 @@ m=\{s*1\}
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 750 0 1 {name=l73 lab=VBCM}
-C {lab_pin.sym} -20 720 0 0 {name=l74 lab=PC}
-C {lab_pin.sym} 20 690 0 1 {name=l75 lab=L2P}
-C {lab_pin.sym} 20 720 0 1 {name=l76 lab=AVDD}
-T {cascode copies the drain voltage of the top sources} -40 770 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 720 0 0 {name=MNL2C
+C {lab_pin.sym} 1380 900 0 1 {name=b19 lab=AVDD hide_texts=true}
+T {cascode copies the
+drain voltage of
+the top sources} 1200 915 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1030 0 0 {name=MNL2C
 l=0.6u
 w=3u
 ng=1
@@ -274,12 +256,12 @@ m=\{s*1\}
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 690 0 1 {name=l77 lab=VBCM}
-C {lab_pin.sym} 300 720 0 0 {name=l78 lab=NC}
-C {lab_pin.sym} 340 750 0 1 {name=l79 lab=L2}
-C {lab_pin.sym} 340 720 0 1 {name=l80 lab=AVSS}
-T {cascode replica, wide because narrow devices sit at a higher threshold} 280 770 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 720 0 0 {name=MNL2
+C {lab_pin.sym} 1340 1030 0 0 {name=l11 lab=NC}
+C {lab_pin.sym} 1380 1030 0 1 {name=b20 lab=AVSS hide_texts=true}
+T {cascode replica, wide
+because narrow devices
+sit at a higher threshold} 1180 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1170 0 1 {name=MNL2
 l=1u
 w=1u
 ng=1
@@ -287,12 +269,11 @@ m=\{s*1\}
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 660 690 0 1 {name=l81 lab=L2}
-C {lab_pin.sym} 620 720 0 0 {name=l82 lab=VBCM}
-C {lab_pin.sym} 660 750 0 1 {name=l83 lab=AVSS}
-C {lab_pin.sym} 660 720 0 1 {name=l84 lab=AVSS}
-T {one sink unit, replica of the CMC half} 600 770 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 720 0 0 {name=MPL3
+C {lab_pin.sym} 1380 1170 0 0 {name=b21 lab=AVSS hide_texts=true}
+T {one sink unit,
+replica of the
+CMC half} 1390 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 760 0 0 {name=MPL3
 l=1u
 w=2u
 ng=1
@@ -300,12 +281,11 @@ m=\{s*1\}
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 750 0 1 {name=l85 lab=NC}
-C {lab_pin.sym} 940 720 0 0 {name=l86 lab=IB}
-C {lab_pin.sym} 980 690 0 1 {name=l87 lab=AVDD}
-C {lab_pin.sym} 980 720 0 1 {name=l88 lab=AVDD}
-T {half unit feeds the NC stack} 920 770 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 720 0 0 {name=MNL3
+C {lab_pin.sym} 400 760 0 0 {name=l12 lab=IB}
+C {lab_pin.sym} 440 760 0 1 {name=b22 lab=AVDD hide_texts=true}
+T {half unit feeds
+the NC stack} 450 797 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 900 0 0 {name=MNL3
 l=0.6u
 w=1.5u
 ng=1
@@ -313,12 +293,10 @@ m=\{s*1\}
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 690 0 1 {name=l89 lab=NC}
-C {lab_pin.sym} 1260 720 0 0 {name=l90 lab=NC}
-C {lab_pin.sym} 1300 750 0 1 {name=l91 lab=NCX}
-C {lab_pin.sym} 1300 720 0 1 {name=l92 lab=AVSS}
-T {cascode replica diode} 1240 770 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 720 0 0 {name=MNL5
+C {lab_pin.sym} 440 900 0 1 {name=b23 lab=AVSS hide_texts=true}
+T {cascode replica
+diode} 450 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1170 0 0 {name=MNL5
 l=0.5u
 w=2u
 ng=1
@@ -326,12 +304,11 @@ m=\{s*1\}
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 690 0 1 {name=l93 lab=NCX}
-C {lab_pin.sym} 1580 720 0 0 {name=l94 lab=NCX}
-C {lab_pin.sym} 1620 750 0 1 {name=l95 lab=AVSS}
-C {lab_pin.sym} 1620 720 0 1 {name=l96 lab=AVSS}
-T {booster replica diode, so NCX matches the folding nodes} 1560 770 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MNBP
+C {lab_pin.sym} 440 1170 0 1 {name=b24 lab=AVSS hide_texts=true}
+T {booster replica diode,
+so NCX matches the
+folding nodes} 450 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 340 0 0 {name=MNBP
 l=0.5u
 w=2u
 ng=1
@@ -339,12 +316,12 @@ m=\{s*1\}
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 930 0 1 {name=l97 lab=NGP}
-C {lab_pin.sym} -20 960 0 0 {name=l98 lab=FP}
-C {lab_pin.sym} 20 990 0 1 {name=l99 lab=AVSS}
-C {lab_pin.sym} 20 960 0 1 {name=l100 lab=AVSS}
-T {booster, width trades swing when cold against sink headroom when hot} -40 1010 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 960 0 0 {name=MNBN
+C {lab_pin.sym} 680 340 0 1 {name=b25 lab=AVSS hide_texts=true}
+T {booster, width trades
+swing when cold
+against sink headroom
+when hot} 490 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 340 0 0 {name=MNBN
 l=0.5u
 w=2u
 ng=1
@@ -352,12 +329,12 @@ m=\{s*1\}
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 930 0 1 {name=l101 lab=NGN}
-C {lab_pin.sym} 300 960 0 0 {name=l102 lab=FN}
-C {lab_pin.sym} 340 990 0 1 {name=l103 lab=AVSS}
-C {lab_pin.sym} 340 960 0 1 {name=l104 lab=AVSS}
-T {booster, width trades swing when cold against sink headroom when hot} 280 1010 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 960 0 0 {name=MPBP
+C {lab_pin.sym} 1280 340 0 1 {name=b26 lab=AVSS hide_texts=true}
+T {booster, width trades
+swing when cold
+against sink headroom
+when hot} 1090 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 60 0 0 {name=MPBP
 l=1u
 w=2u
 ng=1
@@ -365,12 +342,11 @@ m=\{s*1\}
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 660 990 0 1 {name=l105 lab=NGP}
-C {lab_pin.sym} 620 960 0 0 {name=l106 lab=IB}
-C {lab_pin.sym} 660 930 0 1 {name=l107 lab=AVDD}
-C {lab_pin.sym} 660 960 0 1 {name=l108 lab=AVDD}
-T {half unit loads the booster} 600 1010 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 960 0 0 {name=MPBN
+C {lab_pin.sym} 640 60 0 0 {name=l13 lab=IB}
+C {lab_pin.sym} 680 60 0 1 {name=b27 lab=AVDD hide_texts=true}
+T {half unit loads
+the booster} 690 97 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 60 0 0 {name=MPBN
 l=1u
 w=2u
 ng=1
@@ -378,12 +354,11 @@ m=\{s*1\}
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 990 0 1 {name=l109 lab=NGN}
-C {lab_pin.sym} 940 960 0 0 {name=l110 lab=IB}
-C {lab_pin.sym} 980 930 0 1 {name=l111 lab=AVDD}
-C {lab_pin.sym} 980 960 0 1 {name=l112 lab=AVDD}
-T {half unit loads the booster} 920 1010 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 960 0 0 {name=MNL4
+C {lab_pin.sym} 1240 60 0 0 {name=l14 lab=IB}
+C {lab_pin.sym} 1280 60 0 1 {name=b28 lab=AVDD hide_texts=true}
+T {half unit loads
+the booster} 1290 97 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1170 0 0 {name=MNL4
 l=1u
 w=0.5u
 ng=1
@@ -391,12 +366,10 @@ m=\{s*1\}
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 930 0 1 {name=l113 lab=PC}
-C {lab_pin.sym} 1260 960 0 0 {name=l114 lab=NB}
-C {lab_pin.sym} 1300 990 0 1 {name=l115 lab=AVSS}
-C {lab_pin.sym} 1300 960 0 1 {name=l116 lab=AVSS}
-T {half unit pulls the PC diode} 1240 1010 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 960 0 0 {name=MPL4
+C {lab_pin.sym} 1020 1170 0 1 {name=b29 lab=AVSS hide_texts=true}
+T {half unit pulls
+the PC diode} 1030 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 760 0 0 {name=MPL4
 l=2u
 w=0.5u
 ng=1
@@ -404,12 +377,10 @@ m=\{s*1\}
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 990 0 1 {name=l117 lab=PC}
-C {lab_pin.sym} 1580 960 0 0 {name=l118 lab=PC}
-C {lab_pin.sym} 1620 930 0 1 {name=l119 lab=AVDD}
-C {lab_pin.sym} 1620 960 0 1 {name=l120 lab=AVDD}
-T {long diode drops PC by the source headroom} 1560 1010 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPI
+C {lab_pin.sym} 1020 760 0 1 {name=b30 lab=AVDD hide_texts=true}
+T {long diode drops PC
+by the source headroom} 1030 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1030 0 0 {name=MPI
 l=0.13u
 w=0.3u
 ng=1
@@ -417,12 +388,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1230 0 1 {name=l121 lab=ENB}
-C {lab_pin.sym} -20 1200 0 0 {name=l122 lab=EN}
-C {lab_pin.sym} 20 1170 0 1 {name=l123 lab=AVDD}
-C {lab_pin.sym} 20 1200 0 1 {name=l124 lab=AVDD}
-T {minimum inverter} -40 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1200 0 0 {name=MNI
+C {lab_pin.sym} 80 1030 0 1 {name=b31 lab=AVDD hide_texts=true}
+T {minimum inverter} 90 968 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 1170 0 0 {name=MNI
 l=0.13u
 w=0.3u
 ng=1
@@ -430,12 +398,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 1170 0 1 {name=l125 lab=ENB}
-C {lab_pin.sym} 300 1200 0 0 {name=l126 lab=EN}
-C {lab_pin.sym} 340 1230 0 1 {name=l127 lab=AVSS}
-C {lab_pin.sym} 340 1200 0 1 {name=l128 lab=AVSS}
-T {minimum inverter} 280 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1200 0 0 {name=MPXB
+C {lab_pin.sym} 80 1170 0 1 {name=b32 lab=AVSS hide_texts=true}
+T {minimum inverter} 90 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 760 0 0 {name=MPXB
 l=0.13u
 w=0.5u
 ng=1
@@ -443,12 +408,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 660 1230 0 1 {name=l129 lab=IB}
-C {lab_pin.sym} 620 1200 0 0 {name=l130 lab=EN}
-C {lab_pin.sym} 660 1170 0 1 {name=l131 lab=AVDD}
-C {lab_pin.sym} 660 1200 0 1 {name=l132 lab=AVDD}
-T {clamp, only needs to beat leakage} 600 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1200 0 0 {name=MPXC
+C {lab_pin.sym} 160 760 0 0 {name=l15 lab=EN}
+C {lab_pin.sym} 200 760 0 1 {name=b33 lab=AVDD hide_texts=true}
+T {clamp, only needs
+to beat leakage} 210 798 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 760 0 0 {name=MPXC
 l=0.13u
 w=0.5u
 ng=1
@@ -456,12 +420,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 1230 0 1 {name=l133 lab=PC}
-C {lab_pin.sym} 940 1200 0 0 {name=l134 lab=EN}
-C {lab_pin.sym} 980 1170 0 1 {name=l135 lab=AVDD}
-C {lab_pin.sym} 980 1200 0 1 {name=l136 lab=AVDD}
-T {clamp, only needs to beat leakage} 920 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1200 0 0 {name=MNXB
+C {lab_pin.sym} 1140 760 0 0 {name=l16 lab=EN}
+C {lab_pin.sym} 1180 760 0 1 {name=b34 lab=AVDD hide_texts=true}
+T {clamp, only needs
+to beat leakage} 1190 798 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 1030 0 0 {name=MNXB
 l=0.13u
 w=0.5u
 ng=1
@@ -469,12 +432,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 1170 0 1 {name=l137 lab=NB}
-C {lab_pin.sym} 1260 1200 0 0 {name=l138 lab=ENB}
-C {lab_pin.sym} 1300 1230 0 1 {name=l139 lab=AVSS}
-C {lab_pin.sym} 1300 1200 0 1 {name=l140 lab=AVSS}
-T {clamp, only needs to beat leakage} 1240 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MNXC
+C {lab_pin.sym} 830 1030 0 0 {name=l17 lab=ENB}
+C {lab_pin.sym} 870 1030 0 1 {name=b35 lab=AVSS hide_texts=true}
+C {lab_pin.sym} 870 1080 0 0 {name=l18 lab=AVSS}
+T {clamp, only needs
+to beat leakage} 880 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 900 0 0 {name=MNXC
 l=0.13u
 w=0.5u
 ng=1
@@ -482,12 +445,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 1170 0 1 {name=l141 lab=NC}
-C {lab_pin.sym} 1580 1200 0 0 {name=l142 lab=ENB}
-C {lab_pin.sym} 1620 1230 0 1 {name=l143 lab=AVSS}
-C {lab_pin.sym} 1620 1200 0 1 {name=l144 lab=AVSS}
-T {clamp, only needs to beat leakage} 1560 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MNXV
+C {lab_pin.sym} 240 900 0 0 {name=l19 lab=ENB}
+C {lab_pin.sym} 280 900 0 1 {name=b36 lab=AVSS hide_texts=true}
+C {lab_pin.sym} 280 950 0 0 {name=l20 lab=AVSS}
+T {clamp, only needs
+to beat leakage} 290 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1590 1170 0 0 {name=MNXV
 l=0.13u
 w=0.5u
 ng=1
@@ -495,12 +458,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1410 0 1 {name=l145 lab=VBCM}
-C {lab_pin.sym} -20 1440 0 0 {name=l146 lab=ENB}
-C {lab_pin.sym} 20 1470 0 1 {name=l147 lab=AVSS}
-C {lab_pin.sym} 20 1440 0 1 {name=l148 lab=AVSS}
-T {clamp, only needs to beat leakage} -40 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1440 0 0 {name=MNXF
+C {lab_pin.sym} 1570 1170 0 0 {name=l21 lab=ENB}
+C {lab_pin.sym} 1610 1170 0 1 {name=b37 lab=AVSS hide_texts=true}
+T {clamp, only needs
+to beat leakage} 1620 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 870 510 0 0 {name=MNXF
 l=0.13u
 w=0.3u
 ng=1
@@ -508,12 +470,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 1410 0 1 {name=l149 lab=FP}
-C {lab_pin.sym} 300 1440 0 0 {name=l150 lab=ENB}
-C {lab_pin.sym} 340 1470 0 1 {name=l151 lab=AVSS}
-C {lab_pin.sym} 340 1440 0 1 {name=l152 lab=AVSS}
-T {clamp, minimum to spare the folding node} 280 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1440 0 0 {name=MNXG
+C {lab_pin.sym} 850 510 0 0 {name=l22 lab=ENB}
+C {lab_pin.sym} 890 510 0 1 {name=b38 lab=AVSS hide_texts=true}
+T {clamp, minimum to
+spare the folding node} 900 552 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1470 510 0 0 {name=MNXG
 l=0.13u
 w=0.3u
 ng=1
@@ -521,12 +482,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 660 1410 0 1 {name=l153 lab=FN}
-C {lab_pin.sym} 620 1440 0 0 {name=l154 lab=ENB}
-C {lab_pin.sym} 660 1470 0 1 {name=l155 lab=AVSS}
-C {lab_pin.sym} 660 1440 0 1 {name=l156 lab=AVSS}
-T {clamp, minimum to spare the folding node} 600 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1440 0 0 {name=MNXD
+C {lab_pin.sym} 1450 510 0 0 {name=l23 lab=ENB}
+C {lab_pin.sym} 1490 510 0 1 {name=b39 lab=AVSS hide_texts=true}
+T {clamp, minimum to
+spare the folding node} 1500 552 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1170 0 0 {name=MNXD
 l=0.13u
 w=0.5u
 ng=1
@@ -534,12 +494,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 1410 0 1 {name=l157 lab=NCX}
-C {lab_pin.sym} 940 1440 0 0 {name=l158 lab=ENB}
-C {lab_pin.sym} 980 1470 0 1 {name=l159 lab=AVSS}
-C {lab_pin.sym} 980 1440 0 1 {name=l160 lab=AVSS}
-T {clamp, only needs to beat leakage} 920 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1440 0 0 {name=MNXP
+C {lab_pin.sym} 240 1170 0 0 {name=l24 lab=ENB}
+C {lab_pin.sym} 280 1170 0 1 {name=b40 lab=AVSS hide_texts=true}
+T {clamp, only needs
+to beat leakage} 290 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 340 0 0 {name=MNXP
 l=0.13u
 w=0.5u
 ng=1
@@ -547,12 +506,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 1410 0 1 {name=l161 lab=NGP}
-C {lab_pin.sym} 1260 1440 0 0 {name=l162 lab=ENB}
-C {lab_pin.sym} 1300 1470 0 1 {name=l163 lab=AVSS}
-C {lab_pin.sym} 1300 1440 0 1 {name=l164 lab=AVSS}
-T {clamp, only needs to beat leakage} 1240 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1440 0 0 {name=MNXN
+C {lab_pin.sym} 830 340 0 0 {name=l25 lab=ENB}
+C {lab_pin.sym} 870 340 0 1 {name=b41 lab=AVSS hide_texts=true}
+T {clamp, only needs
+to beat leakage} 880 378 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 340 0 0 {name=MNXN
 l=0.13u
 w=0.5u
 ng=1
@@ -560,8 +518,187 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 1410 0 1 {name=l165 lab=NGN}
-C {lab_pin.sym} 1580 1440 0 0 {name=l166 lab=ENB}
-C {lab_pin.sym} 1620 1470 0 1 {name=l167 lab=AVSS}
-C {lab_pin.sym} 1620 1440 0 1 {name=l168 lab=AVSS}
-T {clamp, only needs to beat leakage} 1560 1490 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1430 340 0 0 {name=l26 lab=ENB}
+C {lab_pin.sym} 1470 340 0 1 {name=b42 lab=AVSS hide_texts=true}
+T {clamp, only needs
+to beat leakage} 1480 378 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 390 0 0 {name=l27 lab=AVSS}
+C {lab_pin.sym} 870 390 0 0 {name=l28 lab=AVSS}
+C {lab_pin.sym} 1280 390 0 0 {name=l29 lab=AVSS}
+C {lab_pin.sym} 1470 390 0 0 {name=l30 lab=AVSS}
+C {lab_pin.sym} 80 980 0 0 {name=l31 lab=AVDD}
+C {lab_pin.sym} 160 1100 0 1 {name=l32 lab=ENB}
+C {lab_pin.sym} -60 700 0 0 {name=l33 lab=AVDD}
+C {lab_pin.sym} -60 1280 0 0 {name=l34 lab=AVSS}
+C {lab_wire.sym} 200 150 0 0 {name=w1 lab=TAIL}
+C {lab_wire.sym} 260 340 0 1 {name=w2 lab=FP}
+C {lab_wire.sym} 460 340 0 0 {name=w3 lab=FP}
+C {lab_wire.sym} 40 420 0 1 {name=w4 lab=FN}
+C {lab_wire.sym} 1060 420 0 0 {name=w5 lab=FN}
+C {lab_wire.sym} 800 290 0 0 {name=w6 lab=NGP}
+C {lab_wire.sym} 1400 290 0 0 {name=w7 lab=NGN}
+C {lab_wire.sym} 480 90 0 0 {name=w8 lab=SP hide_texts=true}
+C {lab_wire.sym} 1080 90 0 0 {name=w9 lab=SN hide_texts=true}
+C {lab_wire.sym} 570 840 0 0 {name=w10 lab=NC}
+C {lab_wire.sym} 420 1090 0 0 {name=w11 lab=NCX}
+C {lab_wire.sym} 740 830 0 0 {name=w12 lab=NB}
+C {lab_wire.sym} 1300 900 0 0 {name=w13 lab=PC}
+C {lab_wire.sym} 640 930 0 0 {name=w14 lab=L1 hide_texts=true}
+C {lab_wire.sym} 1380 1060 0 0 {name=w15 lab=L2 hide_texts=true}
+C {lab_wire.sym} 1380 790 0 0 {name=w16 lab=L2P hide_texts=true}
+N -40 0 120 0 {}
+N 120 0 480 0 {}
+N 480 0 680 0 {}
+N 680 0 1080 0 {}
+N 1080 0 1280 0 {}
+N 120 30 120 0 {}
+N 480 30 480 0 {}
+N 680 30 680 0 {}
+N 1080 30 1080 0 {}
+N 1280 30 1280 0 {}
+N 120 90 120 150 {}
+N 20 150 120 150 {}
+N 120 150 240 150 {}
+N 20 150 20 180 {}
+N 240 150 240 180 {}
+N 20 240 20 420 {}
+N 20 420 1080 420 {}
+N 240 240 240 340 {}
+N 240 340 480 340 {}
+N 480 90 480 120 {}
+N 480 180 480 210 {}
+N 480 210 480 240 {}
+N 480 210 540 210 {}
+N 480 300 480 340 {}
+N 480 340 640 340 {}
+N 480 340 480 480 {}
+N 480 480 700 480 {}
+N 700 480 890 480 {}
+N 480 540 480 620 {}
+N 700 540 700 620 {}
+N 890 540 890 620 {}
+N 680 90 680 270 {}
+N 520 270 680 270 {}
+N 680 270 680 290 {}
+N 680 290 680 310 {}
+N 680 290 870 290 {}
+N 870 290 870 310 {}
+N 680 370 680 390 {}
+N 870 370 870 390 {}
+N 1080 90 1080 120 {}
+N 1080 180 1080 210 {}
+N 1080 210 1080 240 {}
+N 1080 210 1140 210 {}
+N 1080 300 1080 340 {}
+N 1080 340 1240 340 {}
+N 1080 340 1080 420 {}
+N 1080 420 1080 480 {}
+N 1080 480 1300 480 {}
+N 1300 480 1490 480 {}
+N 1080 540 1080 620 {}
+N 1300 540 1300 620 {}
+N 1490 540 1490 620 {}
+N 1280 90 1280 270 {}
+N 1120 270 1280 270 {}
+N 1280 270 1280 290 {}
+N 1280 290 1280 310 {}
+N 1280 290 1470 290 {}
+N 1470 290 1470 310 {}
+N 1280 370 1280 390 {}
+N 1470 370 1470 390 {}
+N -40 620 480 620 {}
+N 480 620 700 620 {}
+N 700 620 890 620 {}
+N 890 620 1080 620 {}
+N 1080 620 1300 620 {}
+N 1300 620 1490 620 {}
+N -60 700 20 700 {}
+N 20 700 200 700 {}
+N 200 700 440 700 {}
+N 440 700 640 700 {}
+N 640 700 1020 700 {}
+N 1020 700 1180 700 {}
+N 1180 700 1380 700 {}
+N 20 730 20 700 {}
+N 200 730 200 700 {}
+N 440 730 440 700 {}
+N 640 730 640 700 {}
+N 1020 730 1020 700 {}
+N 1180 730 1180 700 {}
+N 1380 730 1380 700 {}
+N 20 790 20 830 {}
+N 20 830 -20 830 {}
+N -20 830 -20 760 {}
+N -80 830 -20 830 {}
+N 200 790 200 830 {}
+N 20 830 200 830 {}
+N 80 1000 80 980 {}
+N 40 1030 40 1100 {}
+N 40 1100 40 1170 {}
+N -20 1100 40 1100 {}
+N 80 1060 80 1100 {}
+N 80 1100 80 1140 {}
+N 80 1100 160 1100 {}
+N 80 1200 80 1280 {}
+N 440 790 440 840 {}
+N 440 840 380 840 {}
+N 380 840 380 900 {}
+N 380 900 400 900 {}
+N 440 840 440 870 {}
+N 380 840 280 840 {}
+N 280 840 280 870 {}
+N 440 840 580 840 {}
+N 580 840 580 900 {}
+N 580 900 600 900 {}
+N 280 930 280 950 {}
+N 440 930 440 1090 {}
+N 440 1090 380 1090 {}
+N 380 1090 380 1120 {}
+N 380 1120 280 1120 {}
+N 280 1120 280 1140 {}
+N 380 1120 380 1170 {}
+N 380 1170 400 1170 {}
+N 440 1090 440 1140 {}
+N 440 1200 440 1280 {}
+N 280 1200 280 1280 {}
+N 640 790 640 830 {}
+N 640 830 750 830 {}
+N 640 830 640 870 {}
+N 640 930 640 1140 {}
+N 750 830 750 980 {}
+N 750 980 750 1170 {}
+N 750 1170 680 1170 {}
+N 750 1170 980 1170 {}
+N 750 980 870 980 {}
+N 870 980 870 1000 {}
+N 870 1060 870 1080 {}
+N 640 1200 640 1280 {}
+N 1020 790 1020 830 {}
+N 1020 830 980 830 {}
+N 980 830 980 760 {}
+N 1020 830 1180 830 {}
+N 1180 830 1180 790 {}
+N 1020 830 1020 900 {}
+N 1020 900 1020 1140 {}
+N 1020 900 1340 900 {}
+N 1020 1200 1020 1280 {}
+N 1380 790 1380 870 {}
+N 1380 930 1380 965 {}
+N 1380 965 1380 1000 {}
+N 1380 965 1490 965 {}
+N 1490 965 1540 965 {}
+N 1490 965 1490 1070 {}
+N 1490 1070 1490 1170 {}
+N 1490 1170 1420 1170 {}
+N 1490 1070 1610 1070 {}
+N 1610 1070 1610 1140 {}
+N 1380 1060 1380 1140 {}
+N 1380 1200 1380 1280 {}
+N 1610 1200 1610 1280 {}
+N -60 1280 80 1280 {}
+N 80 1280 280 1280 {}
+N 280 1280 440 1280 {}
+N 440 1280 640 1280 {}
+N 640 1280 1020 1280 {}
+N 1020 1280 1380 1280 {}
+N 1380 1280 1610 1280 {}
