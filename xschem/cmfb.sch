@@ -153,12 +153,10 @@ C {lab_pin.sym} 380 600 0 1 {name=l26 lab=AVSS}
 T {same size as the
 VBCM switch} 410 465 0 0 0.2 0.2 {}
 N -180 0 40 0 {}
-N -180 0 -180 390 {}
-N -180 390 -180 780 {}
+N -180 0 -180 780 {}
 N -180 780 40 780 {}
 N -40 260 40 260 {}
-N -40 260 -40 390 {}
-N -40 390 -40 520 {}
+N -40 260 -40 520 {}
 N -40 520 40 520 {}
 N 120 0 220 0 {}
 N 220 0 320 0 {}

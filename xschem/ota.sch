@@ -572,8 +572,7 @@ N 480 210 540 210 {}
 N 480 300 480 340 {}
 N 480 340 640 340 {}
 N 480 340 480 480 {}
-N 480 480 700 480 {}
-N 700 480 890 480 {}
+N 480 480 890 480 {}
 N 480 540 480 620 {}
 N 700 540 700 620 {}
 N 890 540 890 620 {}
@@ -593,8 +592,7 @@ N 1080 300 1080 340 {}
 N 1080 340 1240 340 {}
 N 1080 340 1080 420 {}
 N 1080 420 1080 480 {}
-N 1080 480 1300 480 {}
-N 1300 480 1490 480 {}
+N 1080 480 1490 480 {}
 N 1080 540 1080 620 {}
 N 1300 540 1300 620 {}
 N 1490 540 1490 620 {}
