@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it. Each finding below was worked
 as a concrete failing case. The table gives the fix and the test or run that covers it now. Findings R9
-and R10 came from a second reading of the plan, and R11 to R14 from a review of the first cut as built.
+and R10 came from a second reading of the plan, R11 to R14 from a review of the first cut as built, and
+R15 to R21 from a review of the release as a design review would read it.
 
 .. list-table::
    :header-rows: 1
@@ -145,3 +146,65 @@ and R10 came from a second reading of the plan, and R11 to R14 from a review of 
        corner, which stays open.
      - signoff's notes on the dc, settle and wake benches in every run (none on dc and wake since the fix),
        and the wake bench's own check of its forced nodes at every corner.
+   * - R15
+     - Every leaf schematic was a grid of devices joined by labels (bias.sch had 266 labels and no wire).
+       Exported as a picture, the OTA was a lattice of identical symbols, so its topology could not be
+       reviewed.
+     - medium
+     - Each of the six cells is drawn as its circuit, signal from left to right and supplies at top and
+       bottom, with wires for the signal path and local nets and labels only for supplies, ports and nets
+       that leave the sheet.
+     - ``make schematic-match`` compares each cell's netlist with netgen against the cell before the
+       redraw (runs/schematic_match.txt). The OTA's picture is in the datasheet (``make schematic-png``).
+   * - R16
+     - The INT1 layout held a general row placer and channel router. Every finger group extracted as its
+       own device (396 against about 100 in the schematic), which doubled the time of every whole-modulator
+       run, and Cs1P and Cs1N sat 2 and 9 rows from the array's centre.
+     - medium
+     - The layout scripts place each device at a named position and draw each net, with the input quad,
+       the interdigitated pairs and the common-centroid array written out. Each schematic device is one
+       kit device with its fingers unless a matching pattern splits it, and every P capacitor has its N twin
+       at the same distance from the centre.
+     - DRC, LVS, extraction, the settle row and the layout fault in ``signoff/int1.toml``. Seconds per
+       clock in runs/seconds_per_clock.txt.
+   * - R17
+     - The power rows counted no logic, because the decimator ran in Icarus and drew nothing.
+     - medium
+     - The power bench routes the logic with the stock flow, simulates the routed netlist converting a
+       -6 dBFS bitstream of the mode for 2048 clocks, reads the activity into OpenSTA with the routed
+       parasitics at the corner's Liberty, and adds that power to the analog figure. Clock gates on the
+       decimator's comb and the wake counter cut the logic's power by 29% (0.139 to 0.099 mW in fast mode
+       at tt), since most of it was clock.
+     - power_fast and power_slow, which print the analog and logic parts beside their sum.
+   * - R18
+     - INT2's settling window was counted to p1's fall, while the comparator fires at the comparator
+       clock's rise, a gate earlier. No row held INT2's settling.
+     - low
+     - The parameter derivation counts INT2's window to the comparator clock's rise. The project's row
+       settle2 holds INT2's settling, on the largest step that x2 takes in the loop (x1 at half of full
+       scale), to 55 ns at every corner.
+     - settle2 at every corner. The window test in ``tests/test_model_params.py``.
+   * - R19
+     - A capacitor count is written in about nine places (the SPICE levels, the array script, and device
+       lines copied into benches), so a ratio change can miss a bench.
+     - low
+     - Not fixed yet. The parameter derivation already reads every ratio from the netlists that it
+       simulates (the extracted INT1, ``spice/int2.spice`` and ``spice/quantizer.spice``). The stability
+       bench breaks each loop at the amplifier's outputs, which the integrator subcircuits do not expose,
+       and the integrator benches load their outputs with copies of the next stage's capacitors.
+     - Listed in signoff/pending.
+   * - R20
+     - SLOW changed between EN's rise and the reset's release passed to SLOWQ while EN was high, although
+       the datasheet says that a change of SLOW with EN high does nothing until the next wake-up.
+     - low
+     - The speed is held by a latch that EN's rise closes. While EN is low it passes SLOW to the bias.
+     - The logic bench's case of SLOW toggled before the release (the earlier logic fails it), and every
+       case that changes SLOW while EN is high.
+   * - R21
+     - A clean clone's CI took 73 minutes on a slower machine of the same kind and failed without a figure
+       out of its limit, because the project's commands killed a dc deck after 2,100 s and a wake case
+       after 720 s.
+     - high for CI
+     - No command of the project holds a time limit. Work is bounded by clocks and samples, and signoff's
+       minutes leave room for a machine three times slower than the one that measured the run.
+     - A clean clone's CI run, whose time stands in the README.
