@@ -84,6 +84,8 @@ Other targets:
 | `make spectrum` | The transistor-level spectrum of the whole modulator at tt in fast mode (2048 clocks, about two hours on one core) and the model's on the same stimulus, recorded under `runs/` |
 | `make plots` | The datasheet's plots from the model and the recorded runs |
 | `make crossed`, `make sweeps`, `make seconds` | The crossed corners, the switch and comparator sweeps at the slow corner, and seconds per clock, each recorded under `runs/` |
+| `make schematic-match`, `make schematic-png` | Each leaf cell's netlist compared by netgen with the cell at an earlier revision (`REV`), recorded under `runs/`, and the OTA's schematic as a picture in `doc/` |
+| `make results` | The results table in `doc/results.md` from signoff's reports of a whole run |
 
 To run one bench at one corner while you design, use `signoff sim signoff/pecan_notch.toml BENCH --corner tt`.
 
@@ -101,6 +103,7 @@ To run one bench at one corner while you design, use `signoff sim signoff/pecan_
 | Yosys, OpenROAD flow scripts | The logic's synthesis (read_slang) and its routed block, from `$FLOW_HOME` |
 | IHP SG13G2 kit | Under `$PDK_ROOT/ihp-sg13g2`: sg13_lv MOS, cap_cmim, rppd and sg13g2_stdcell |
 | Python 3 with NumPy, pytest | Measurements, the model's runner and parameter derivation, and their tests. matplotlib only for `make plots` and `make spectrum` |
+| ImageMagick | The OTA's schematic picture (`make schematic-png`) |
 
 ## Ports
 
@@ -215,7 +218,7 @@ too small' at VREFP about 35 clocks after RUN, so that case gives no figure and 
 |---|---|
 | `xschem/` | Leaf cells, schematics and symbols |
 | `spice/` | The levels above the leaf cells |
-| `benches/` | ngspice decks, one per row of the specification, and characterisation decks |
+| `benches/` | ngspice decks of the rows, the logic's benches in `benches/logic/`, the model's block decks in `benches/model/`, and characterisation decks that no row holds in `benches/characterisation/`, each named after its bench |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `corners/` | Configurations outside the sign-off: the main job's and the crossed corners' |
 | `layout/` | The Magic scripts that draw INT1 |

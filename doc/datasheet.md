@@ -203,6 +203,13 @@ A wake-up into fast mode at tt after 1 us asleep in slow mode, with INT1 extract
 (the wake bench's first case): the bias currents settle within 2% in 0.41 us and the output common modes
 within 20 mV in 1.34 us.
 
+![OTA schematic](ota_schematic.png)
+
+The amplifier of both integrators (`xschem/ota.sch`, drawn by `make schematic-png`): a folded cascode with a
+PMOS input pair, PMOS current sources and cascodes on top, NMOS cascodes whose gates are driven by boosters
+beside them, and the folding sinks at the bottom, with its bias replicas, EN inverter and power-down clamps
+below. INT1 uses it at full size (s = 4) and INT2 at a quarter.
+
 ![INT1 layout](int1_layout.png)
 
 The first integrator's layout, 229.0 x 156.3 um.
