@@ -4,17 +4,53 @@ K {}
 V {}
 S {}
 E {}
-T {bias} -400 -720 0 0 0.5 0.5 {}
-C {iopin.sym} -400 -600 0 1 {name=pAVDD lab=AVDD}
-C {iopin.sym} -400 -570 0 1 {name=pAVSS lab=AVSS}
-C {ipin.sym} -400 -540 0 0 {name=pEN lab=EN}
-C {ipin.sym} -400 -510 0 0 {name=pSLOW lab=SLOW}
-C {iopin.sym} -400 -480 0 1 {name=pIB1 lab=IB1}
-C {iopin.sym} -400 -450 0 1 {name=pIB2 lab=IB2}
-C {opin.sym} -400 -420 0 0 {name=pVCMI lab=VCMI}
-C {opin.sym} -400 -390 0 0 {name=pVCMC lab=VCMC}
-T {core} -260 -680 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -620 0 0 {name=Mmirror_a
+T {bias} 20 -200 0 0 0.5 0.5 {}
+T {Cwire capacitors are estimated wire loads} 20 -130 0 0 0.25 0.25 {}
+C {iopin.sym} 20 0 0 1 {name=pAVDD lab=AVDD}
+C {iopin.sym} 20 800 0 1 {name=pAVSS lab=AVSS}
+C {ipin.sym} 80 400 0 0 {name=pEN lab=EN}
+C {ipin.sym} 840 280 0 0 {name=pSLOW lab=SLOW}
+C {iopin.sym} 3300 150 0 0 {name=pIB1 lab=IB1}
+C {iopin.sym} 4350 150 0 0 {name=pIB2 lab=IB2}
+C {opin.sym} 5560 440 0 0 {name=pVCMI lab=VCMI}
+C {opin.sym} 5760 360 0 1 {name=pVCMC lab=VCMC}
+N 20 0 240 0 {}
+N 240 0 560 0 {}
+N 560 0 1000 0 {}
+N 1000 0 1600 0 {}
+N 1600 0 1980 0 {}
+N 1980 0 2200 0 {}
+N 2200 0 2400 0 {}
+N 2400 0 4560 0 {}
+N 4560 0 5040 0 {}
+N 5040 0 6100 0 {}
+N 6100 0 6360 0 {}
+N 6360 0 6540 0 {}
+N 6540 0 6700 0 {}
+N 20 800 240 800 {}
+N 240 800 560 800 {}
+N 560 800 1000 800 {}
+N 1000 800 1220 800 {}
+N 1220 800 1600 800 {}
+N 1600 800 1800 800 {}
+N 1800 800 1980 800 {}
+N 1980 800 2200 800 {}
+N 2200 800 2400 800 {}
+N 2400 800 2600 800 {}
+N 2600 800 2900 800 {}
+N 2900 800 3160 800 {}
+N 3160 800 3560 800 {}
+N 3560 800 4060 800 {}
+N 4060 800 4560 800 {}
+N 4560 800 4700 800 {}
+N 4700 800 4880 800 {}
+N 4880 800 5200 800 {}
+N 5200 800 5360 800 {}
+N 5360 800 5940 800 {}
+N 5940 800 6230 800 {}
+N 6230 800 6700 800 {}
+T {core} 2160 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2380 100 0 0 {name=Mmirror_a
 l=2u
 w=8u
 ng=1
@@ -22,12 +58,16 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -180 -650 0 1 {name=l1 lab=AVDD}
-C {lab_pin.sym} -180 -590 0 1 {name=l2 lab=ngate}
-C {lab_pin.sym} -220 -620 0 0 {name=l3 lab=pgate}
-C {lab_pin.sym} -180 -620 0 1 {name=l4 lab=AVDD}
-T {unit PMOS, long for output resistance} -260 -575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -620 0 0 {name=Mmirror_b
+N 2400 0 2400 70 {}
+N 2400 100 2400 70 {}
+N 2400 130 2400 300 {}
+N 2400 300 2400 400 {}
+N 2400 400 2400 520 {}
+N 2400 520 2400 550 {}
+C {lab_wire.sym} 2400 300 0 0 {name=l1 lab=ngate}
+T {unit PMOS, long for
+output resistance} 2440 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2220 100 0 1 {name=Mmirror_b
 l=2u
 w=8u
 ng=1
@@ -35,12 +75,19 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 80 -650 0 1 {name=l5 lab=AVDD}
-C {lab_pin.sym} 80 -590 0 1 {name=l6 lab=pgate}
-C {lab_pin.sym} 40 -620 0 0 {name=l7 lab=pgate}
-C {lab_pin.sym} 80 -620 0 1 {name=l8 lab=AVDD}
-T {unit PMOS diode} 0 -575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -620 0 0 {name=Mdiode
+N 2200 0 2200 70 {}
+N 2200 100 2200 70 {}
+N 2240 100 2300 100 {}
+N 2300 100 2360 100 {}
+N 2300 100 2300 160 {}
+N 2200 130 2200 160 {}
+N 2200 160 2300 160 {}
+N 2200 160 2200 220 {}
+N 2200 220 2200 300 {}
+N 2200 300 2200 550 {}
+C {lab_wire.sym} 2200 220 0 0 {name=l2 lab=pgate}
+T {unit PMOS diode} 2090 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 580 0 0 {name=Mdiode
 l=2u
 w=4u
 ng=1
@@ -48,12 +95,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 -650 0 1 {name=l9 lab=ngate}
-C {lab_pin.sym} 340 -590 0 1 {name=l10 lab=AVSS}
-C {lab_pin.sym} 300 -620 0 0 {name=l11 lab=ngate}
-C {lab_pin.sym} 340 -620 0 1 {name=l12 lab=AVSS}
-T {unit NMOS, 5 uA in weak inversion} 260 -575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -620 0 0 {name=Mwide
+N 2400 580 2400 610 {}
+N 2400 610 2400 800 {}
+N 2240 580 2300 580 {}
+N 2300 580 2360 580 {}
+N 2400 520 2300 520 {}
+N 2300 520 2300 580 {}
+T {unit NMOS, 5 uA
+in weak inversion} 2420 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2220 580 0 1 {name=Mwide
 l=2u
 w=4u
 ng=1
@@ -61,12 +111,13 @@ m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 600 -650 0 1 {name=l13 lab=pgate}
-C {lab_pin.sym} 600 -590 0 1 {name=l14 lab=degen}
-C {lab_pin.sym} 560 -620 0 0 {name=l15 lab=ngate}
-C {lab_pin.sym} 600 -620 0 1 {name=l16 lab=AVSS}
-T {four units: gm of the unit = 1/R} 520 -575 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 -620 0 0 {name=Rcore
+N 2200 580 2100 580 {}
+N 2200 610 2200 680 {}
+N 2200 680 2200 740 {}
+C {lab_pin.sym} 2100 580 0 0 {name=l3 lab=AVSS}
+T {four units:
+gm of the unit = 1/R} 2060 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 770 0 0 {name=Rcore
 w=1u
 l=31u
 model=rppd
@@ -75,11 +126,9 @@ spiceprefix=X
 b=1
 m=1
 }
-C {lab_pin.sym} 840 -650 0 1 {name=l17 lab=degen}
-C {lab_pin.sym} 840 -590 0 1 {name=l18 lab=AVSS}
-T {sets gm of the unit} 780 -575 0 0 0.2 0.2 {}
-T {start-up} -260 -420 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -360 0 0 {name=Mstart_enable
+T {sets gm of the unit} 2230 690 0 0 0.2 0.2 {}
+T {start-up} 1480 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 100 0 0 {name=Mstart_enable
 l=20u
 w=0.15u
 ng=1
@@ -87,12 +136,16 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -180 -390 0 1 {name=l19 lab=AVDD}
-C {lab_pin.sym} -180 -330 0 1 {name=l20 lab=start_supply}
-C {lab_pin.sym} -220 -360 0 0 {name=l21 lab=en_b}
-C {lab_pin.sym} -180 -360 0 1 {name=l22 lab=AVDD}
-T {long: limits the pull-up, off in power-down} -260 -315 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -360 0 0 {name=Mstart_pullup_a
+N 1600 0 1600 70 {}
+N 1600 100 1600 70 {}
+N 1600 130 1600 170 {}
+N 1600 170 1600 210 {}
+N 1600 170 1760 170 {}
+C {lab_pin.sym} 1560 100 0 0 {name=l4 lab=en_b}
+C {lab_wire.sym} 1760 170 0 0 {name=l5 lab=start_supply}
+T {long: limits the pull-up,
+off in power-down} 1700 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 240 0 0 {name=Mstart_pullup_a
 l=20u
 w=0.15u
 ng=1
@@ -100,12 +153,17 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 80 -390 0 1 {name=l23 lab=start_supply}
-C {lab_pin.sym} 80 -330 0 1 {name=l24 lab=start_stack}
-C {lab_pin.sym} 40 -360 0 0 {name=l25 lab=ngate}
-C {lab_pin.sym} 80 -360 0 1 {name=l26 lab=AVDD}
-T {weak: tens of nA once the core runs} 0 -315 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -360 0 0 {name=Mstart_pullup_b
+N 1600 240 1680 240 {}
+N 1600 270 1600 310 {}
+N 1600 310 1600 350 {}
+N 1600 310 1760 310 {}
+N 1560 240 1470 240 {}
+N 1470 240 1470 380 {}
+C {lab_pin.sym} 1680 240 0 1 {name=l6 lab=AVDD}
+C {lab_pin.sym} 1470 240 0 0 {name=l7 lab=ngate}
+T {weak: tens of nA
+once the core runs} 1350 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 380 0 0 {name=Mstart_pullup_b
 l=20u
 w=0.15u
 ng=1
@@ -113,12 +171,15 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 -390 0 1 {name=l27 lab=start_stack}
-C {lab_pin.sym} 340 -330 0 1 {name=l28 lab=sense}
-C {lab_pin.sym} 300 -360 0 0 {name=l29 lab=ngate}
-C {lab_pin.sym} 340 -360 0 1 {name=l30 lab=AVDD}
-T {second half of the weak pull-up} 260 -315 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -360 0 0 {name=Mstart_sense
+N 1600 380 1680 380 {}
+N 1600 410 1600 600 {}
+N 1600 600 1600 670 {}
+N 1470 380 1560 380 {}
+N 1470 380 1470 700 {}
+C {lab_pin.sym} 1680 380 0 1 {name=l8 lab=AVDD}
+T {second half of the
+weak pull-up} 1350 425 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 700 0 0 {name=Mstart_sense
 l=2u
 w=1u
 ng=1
@@ -126,12 +187,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 600 -390 0 1 {name=l31 lab=sense}
-C {lab_pin.sym} 600 -330 0 1 {name=l32 lab=AVSS}
-C {lab_pin.sym} 560 -360 0 0 {name=l33 lab=ngate}
-C {lab_pin.sym} 600 -360 0 1 {name=l34 lab=AVSS}
-T {quarter unit, overpowers the pull-up} 520 -315 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -360 0 0 {name=Mstart_clamp
+N 1470 700 1560 700 {}
+N 1600 700 1600 730 {}
+N 1600 730 1600 800 {}
+T {quarter unit, overpowers
+the pull-up} 1340 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 700 0 0 {name=Mstart_clamp
 l=0.13u
 w=0.3u
 ng=1
@@ -139,12 +200,14 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 860 -390 0 1 {name=l35 lab=sense}
-C {lab_pin.sym} 860 -330 0 1 {name=l36 lab=AVSS}
-C {lab_pin.sym} 820 -360 0 0 {name=l37 lab=en_b}
-C {lab_pin.sym} 860 -360 0 1 {name=l38 lab=AVSS}
-T {minimum: holds the kick off} 780 -315 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -360 0 0 {name=Mstart_kick
+N 1600 600 1700 600 {}
+N 1700 600 1800 600 {}
+N 1800 600 1800 670 {}
+N 1800 700 1800 730 {}
+N 1800 730 1800 800 {}
+C {lab_pin.sym} 1760 700 0 0 {name=l9 lab=en_b}
+T {minimum: holds the kick off} 1810 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 600 0 0 {name=Mstart_kick
 l=1u
 w=0.3u
 ng=1
@@ -152,13 +215,14 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 -390 0 1 {name=l39 lab=pgate}
-C {lab_pin.sym} 1120 -330 0 1 {name=l40 lab=AVSS}
-C {lab_pin.sym} 1080 -360 0 0 {name=l41 lab=sense}
-C {lab_pin.sym} 1120 -360 0 1 {name=l42 lab=AVSS}
-T {pulls the PMOS gates down at zero current} 1040 -315 0 0 0.2 0.2 {}
-T {power-down clamps and logic} -260 -160 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -100 0 0 {name=Mclamp_pgate
+N 1800 600 1940 600 {}
+N 1980 570 1980 300 {}
+N 1980 600 1980 630 {}
+N 1980 630 1980 800 {}
+T {pulls the PMOS gates
+down at zero current} 1995 650 0 0 0.2 0.2 {}
+T {power-down clamps and logic} 80 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 220 0 0 {name=Mclamp_pgate
 l=0.13u
 w=0.5u
 ng=1
@@ -166,12 +230,15 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -180 -130 0 1 {name=l43 lab=AVDD}
-C {lab_pin.sym} -180 -70 0 1 {name=l44 lab=pgate}
-C {lab_pin.sym} -220 -100 0 0 {name=l45 lab=en_buf}
-C {lab_pin.sym} -180 -100 0 1 {name=l46 lab=AVDD}
-T {minimum: only holds the gate line} -260 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 -100 0 0 {name=Mclamp_ngate
+N 1980 0 1980 190 {}
+N 1980 220 1980 190 {}
+N 1980 250 1980 300 {}
+N 1980 300 2080 300 {}
+N 2080 300 2200 300 {}
+C {lab_pin.sym} 1940 220 0 0 {name=l10 lab=en_buf}
+T {minimum: only holds
+the gate line} 1995 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2620 580 0 1 {name=Mclamp_ngate
 l=0.13u
 w=0.5u
 ng=1
@@ -179,12 +246,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 80 -130 0 1 {name=l47 lab=ngate}
-C {lab_pin.sym} 80 -70 0 1 {name=l48 lab=AVSS}
-C {lab_pin.sym} 40 -100 0 0 {name=l49 lab=en_b}
-C {lab_pin.sym} 80 -100 0 1 {name=l50 lab=AVSS}
-T {minimum: only holds the gate line} 0 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -100 0 0 {name=Men_inv_p
+N 2400 400 2500 400 {}
+N 2500 400 2600 400 {}
+N 2600 400 2600 550 {}
+N 2600 580 2600 610 {}
+N 2600 610 2600 800 {}
+C {lab_pin.sym} 2640 580 0 1 {name=l11 lab=en_b}
+T {minimum: only holds
+the gate line} 2620 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 340 0 0 {name=Men_inv_p
 l=0.13u
 w=1u
 ng=1
@@ -192,12 +262,18 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 -130 0 1 {name=l51 lab=AVDD}
-C {lab_pin.sym} 340 -70 0 1 {name=l52 lab=en_b}
-C {lab_pin.sym} 300 -100 0 0 {name=l53 lab=EN}
-C {lab_pin.sym} 340 -100 0 1 {name=l54 lab=AVDD}
-T {minimum logic, PMOS doubled} 260 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -100 0 0 {name=Men_inv_n
+N 240 0 240 310 {}
+N 240 340 240 310 {}
+N 200 340 160 340 {}
+N 160 340 160 400 {}
+N 80 400 160 400 {}
+N 240 370 240 400 {}
+N 240 400 300 400 {}
+N 300 400 380 400 {}
+N 380 400 480 400 {}
+C {lab_wire.sym} 300 400 0 0 {name=l12 lab=en_b}
+T {minimum logic, PMOS doubled} 250 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 460 0 0 {name=Men_inv_n
 l=0.13u
 w=0.5u
 ng=1
@@ -205,12 +281,13 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 600 -130 0 1 {name=l55 lab=en_b}
-C {lab_pin.sym} 600 -70 0 1 {name=l56 lab=AVSS}
-C {lab_pin.sym} 560 -100 0 0 {name=l57 lab=EN}
-C {lab_pin.sym} 600 -100 0 1 {name=l58 lab=AVSS}
-T {minimum logic} 520 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -100 0 0 {name=Men_buf_p
+N 160 400 160 460 {}
+N 160 460 200 460 {}
+N 240 400 240 430 {}
+N 240 460 240 490 {}
+N 240 490 240 800 {}
+T {minimum logic} 250 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 340 0 0 {name=Men_buf_p
 l=0.13u
 w=1u
 ng=1
@@ -218,12 +295,16 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 860 -130 0 1 {name=l59 lab=AVDD}
-C {lab_pin.sym} 860 -70 0 1 {name=l60 lab=en_buf}
-C {lab_pin.sym} 820 -100 0 0 {name=l61 lab=en_b}
-C {lab_pin.sym} 860 -100 0 1 {name=l62 lab=AVDD}
-T {minimum logic, PMOS doubled} 780 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=Men_buf_n
+N 560 0 560 310 {}
+N 560 340 560 310 {}
+N 520 340 480 340 {}
+N 480 340 480 400 {}
+N 560 370 560 400 {}
+N 560 400 660 400 {}
+N 660 400 720 400 {}
+C {lab_pin.sym} 720 400 0 1 {name=l13 lab=en_buf}
+T {minimum logic, PMOS doubled} 570 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 460 0 0 {name=Men_buf_n
 l=0.13u
 w=0.5u
 ng=1
@@ -231,12 +312,13 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 -130 0 1 {name=l63 lab=en_buf}
-C {lab_pin.sym} 1120 -70 0 1 {name=l64 lab=AVSS}
-C {lab_pin.sym} 1080 -100 0 0 {name=l65 lab=en_b}
-C {lab_pin.sym} 1120 -100 0 1 {name=l66 lab=AVSS}
-T {minimum logic} 1040 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -100 0 0 {name=Mfast_p_slow
+N 480 400 480 460 {}
+N 480 460 520 460 {}
+N 560 400 560 430 {}
+N 560 460 560 490 {}
+N 560 490 560 800 {}
+T {minimum logic} 570 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 220 0 0 {name=Mfast_p_slow
 l=0.13u
 w=1u
 ng=1
@@ -244,12 +326,18 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1380 -130 0 1 {name=l67 lab=AVDD}
-C {lab_pin.sym} 1380 -70 0 1 {name=l68 lab=fast_stack}
-C {lab_pin.sym} 1340 -100 0 0 {name=l69 lab=SLOW}
-C {lab_pin.sym} 1380 -100 0 1 {name=l70 lab=AVDD}
-T {NOR: fast = EN and not SLOW} 1300 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -100 0 0 {name=Mfast_p_en
+N 1000 0 1000 190 {}
+N 1000 220 1000 190 {}
+N 1000 250 1000 280 {}
+N 1000 280 1000 310 {}
+N 1000 280 1120 280 {}
+N 960 220 900 220 {}
+N 900 220 900 280 {}
+N 840 280 900 280 {}
+N 900 280 900 460 {}
+C {lab_wire.sym} 1120 280 0 0 {name=l14 lab=fast_stack}
+T {NOR: fast = EN and not SLOW} 740 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 340 0 0 {name=Mfast_p_en
 l=0.13u
 w=1u
 ng=1
@@ -257,12 +345,16 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1640 -130 0 1 {name=l71 lab=fast_stack}
-C {lab_pin.sym} 1640 -70 0 1 {name=l72 lab=fast}
-C {lab_pin.sym} 1600 -100 0 0 {name=l73 lab=en_b}
-C {lab_pin.sym} 1640 -100 0 1 {name=l74 lab=AVDD}
-T {minimum logic} 1560 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -100 0 0 {name=Mfast_n_slow
+N 1000 340 1080 340 {}
+N 1000 370 1000 400 {}
+N 1000 400 1220 400 {}
+N 1220 400 1300 400 {}
+N 1300 400 1340 400 {}
+C {lab_pin.sym} 960 340 0 0 {name=l15 lab=en_b}
+C {lab_pin.sym} 1080 340 0 1 {name=l16 lab=AVDD}
+C {lab_pin.sym} 1340 400 0 1 {name=l17 lab=fast}
+T {minimum logic} 1090 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 460 0 0 {name=Mfast_n_slow
 l=0.13u
 w=0.5u
 ng=1
@@ -270,12 +362,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1900 -130 0 1 {name=l75 lab=fast}
-C {lab_pin.sym} 1900 -70 0 1 {name=l76 lab=AVSS}
-C {lab_pin.sym} 1860 -100 0 0 {name=l77 lab=SLOW}
-C {lab_pin.sym} 1900 -100 0 1 {name=l78 lab=AVSS}
-T {minimum logic} 1820 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2140 -100 0 0 {name=Mfast_n_en
+N 900 460 960 460 {}
+N 1000 400 1000 430 {}
+N 1000 460 1000 490 {}
+N 1000 490 1000 800 {}
+T {minimum logic} 1010 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 460 0 1 {name=Mfast_n_en
 l=0.13u
 w=0.5u
 ng=1
@@ -283,13 +375,14 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2160 -130 0 1 {name=l79 lab=fast}
-C {lab_pin.sym} 2160 -70 0 1 {name=l80 lab=AVSS}
-C {lab_pin.sym} 2120 -100 0 0 {name=l81 lab=en_b}
-C {lab_pin.sym} 2160 -100 0 1 {name=l82 lab=AVSS}
-T {minimum logic} 2080 -55 0 0 0.2 0.2 {}
-T {IB1 legs, 1.9 uA each, for about 30 uA of slew per side at the slow corner} -260 100 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 160 0 0 {name=Mib1_leg
+N 1220 400 1220 430 {}
+N 1220 460 1220 490 {}
+N 1220 490 1220 800 {}
+C {lab_pin.sym} 1260 460 0 1 {name=l18 lab=en_b}
+T {minimum logic} 1230 520 0 0 0.2 0.2 {}
+T {IB1 legs, 1.9 uA each, for about 30 uA
+of slew per side at the slow corner} 2760 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 700 0 0 {name=Mib1_leg
 l=2u
 w=1.65u
 ng=1
@@ -297,12 +390,13 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -180 130 0 1 {name=l83 lab=ib1_leg}
-C {lab_pin.sym} -180 190 0 1 {name=l84 lab=AVSS}
-C {lab_pin.sym} -220 160 0 0 {name=l85 lab=ngate}
-C {lab_pin.sym} -180 160 0 1 {name=l86 lab=AVSS}
-T {three eighths of a unit} -260 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 160 0 0 {name=Mib1_switch
+N 2900 460 2900 670 {}
+N 2900 700 2900 730 {}
+N 2900 730 2900 800 {}
+C {lab_pin.sym} 2860 700 0 0 {name=l19 lab=ngate}
+T {three eighths
+of a unit} 2740 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 220 0 0 {name=Mib1_switch
 l=0.13u
 w=1u
 ng=1
@@ -310,12 +404,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 80 130 0 1 {name=l87 lab=IB1}
-C {lab_pin.sym} 80 190 0 1 {name=l88 lab=ib1_leg}
-C {lab_pin.sym} 40 160 0 0 {name=l89 lab=en_buf}
-C {lab_pin.sym} 80 160 0 1 {name=l90 lab=AVSS}
-T {drain switch, gate line never moves} 0 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 160 0 0 {name=Mib1_legs
+N 2900 190 2900 150 {}
+N 2900 150 3030 150 {}
+N 2900 220 2980 220 {}
+N 2900 250 2900 460 {}
+C {lab_pin.sym} 2860 220 0 0 {name=l20 lab=en_buf}
+C {lab_pin.sym} 2980 220 0 1 {name=l21 lab=AVSS}
+T {drain switch, gate
+line never moves} 2740 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 700 0 0 {name=Mib1_legs
 l=2u
 w=1.65u
 ng=1
@@ -323,12 +420,13 @@ m=7
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 130 0 1 {name=l91 lab=ib1_legs}
-C {lab_pin.sym} 340 190 0 1 {name=l92 lab=AVSS}
-C {lab_pin.sym} 300 160 0 0 {name=l93 lab=ngate}
-C {lab_pin.sym} 340 160 0 1 {name=l94 lab=AVSS}
-T {seven legs for fast mode} 260 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 160 0 0 {name=Mib1_switches
+N 3160 460 3160 670 {}
+N 3160 700 3160 730 {}
+N 3160 730 3160 800 {}
+C {lab_pin.sym} 3120 700 0 0 {name=l22 lab=ngate}
+T {seven legs
+for fast mode} 3010 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 220 0 0 {name=Mib1_switches
 l=0.13u
 w=1u
 ng=1
@@ -336,13 +434,17 @@ m=7
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 600 130 0 1 {name=l95 lab=IB1}
-C {lab_pin.sym} 600 190 0 1 {name=l96 lab=ib1_legs}
-C {lab_pin.sym} 560 160 0 0 {name=l97 lab=fast}
-C {lab_pin.sym} 600 160 0 1 {name=l98 lab=AVSS}
-T {one drain switch per leg} 520 205 0 0 0.2 0.2 {}
-T {IB2 legs, 0.3125 uA each} -260 360 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 420 0 0 {name=Mib2_leg_a
+N 3030 150 3160 150 {}
+N 3160 150 3160 190 {}
+N 3160 150 3300 150 {}
+N 3160 220 3240 220 {}
+N 3160 250 3160 460 {}
+C {lab_pin.sym} 3120 220 0 0 {name=l23 lab=fast}
+C {lab_pin.sym} 3240 220 0 1 {name=l24 lab=AVSS}
+T {one drain switch
+per leg} 3010 270 0 0 0.2 0.2 {}
+T {IB2 legs, 0.3125 uA each} 3420 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3540 700 0 0 {name=Mib2_leg_a
 l=2u
 w=1.23u
 ng=1
@@ -350,12 +452,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -180 390 0 1 {name=l99 lab=ib2_leg_a}
-C {lab_pin.sym} -180 450 0 1 {name=l100 lab=AVSS}
-C {lab_pin.sym} -220 420 0 0 {name=l101 lab=ngate}
-C {lab_pin.sym} -180 420 0 1 {name=l102 lab=AVSS}
-T {four in series: a sixteenth unit} -260 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 420 0 0 {name=Mib2_leg_b
+N 3560 610 3560 640 {}
+N 3560 640 3560 670 {}
+N 3560 700 3720 700 {}
+N 3560 730 3560 800 {}
+N 3460 580 3460 700 {}
+N 3460 700 3520 700 {}
+T {four in series:
+a sixteenth unit} 3360 725 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3540 580 0 0 {name=Mib2_leg_b
 l=2u
 w=1.23u
 ng=1
@@ -363,12 +468,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 80 390 0 1 {name=l103 lab=ib2_leg_b}
-C {lab_pin.sym} 80 450 0 1 {name=l104 lab=ib2_leg_a}
-C {lab_pin.sym} 40 420 0 0 {name=l105 lab=ngate}
-C {lab_pin.sym} 80 420 0 1 {name=l106 lab=AVSS}
-T {series stack, as leg a} 0 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 420 0 0 {name=Mib2_leg_c
+N 3560 490 3560 520 {}
+N 3560 520 3560 550 {}
+N 3560 580 3720 580 {}
+N 3460 460 3460 580 {}
+N 3460 580 3520 580 {}
+C {lab_pin.sym} 3720 580 0 1 {name=l25 lab=AVSS}
+T {series stack,
+as leg a} 3340 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3540 460 0 0 {name=Mib2_leg_c
 l=2u
 w=1.23u
 ng=1
@@ -376,12 +484,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 390 0 1 {name=l107 lab=ib2_leg_c}
-C {lab_pin.sym} 340 450 0 1 {name=l108 lab=ib2_leg_b}
-C {lab_pin.sym} 300 420 0 0 {name=l109 lab=ngate}
-C {lab_pin.sym} 340 420 0 1 {name=l110 lab=AVSS}
-T {series stack, as leg a} 260 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 420 0 0 {name=Mib2_leg_d
+N 3560 370 3560 400 {}
+N 3560 400 3560 430 {}
+N 3560 460 3720 460 {}
+N 3460 340 3460 460 {}
+N 3460 460 3520 460 {}
+C {lab_pin.sym} 3720 460 0 1 {name=l26 lab=AVSS}
+T {series stack,
+as leg a} 3340 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3540 340 0 0 {name=Mib2_leg_d
 l=2u
 w=1.23u
 ng=1
@@ -389,12 +500,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 600 390 0 1 {name=l111 lab=ib2_leg}
-C {lab_pin.sym} 600 450 0 1 {name=l112 lab=ib2_leg_c}
-C {lab_pin.sym} 560 420 0 0 {name=l113 lab=ngate}
-C {lab_pin.sym} 600 420 0 1 {name=l114 lab=AVSS}
-T {series stack, as leg a} 520 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 420 0 0 {name=Mib2_switch
+N 3560 250 3560 280 {}
+N 3560 280 3560 310 {}
+N 3560 340 3720 340 {}
+N 3520 340 3460 340 {}
+C {lab_pin.sym} 3720 340 0 1 {name=l27 lab=AVSS}
+C {lab_pin.sym} 3460 340 0 0 {name=l28 lab=ngate}
+T {series stack,
+as leg a} 3340 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3540 220 0 0 {name=Mib2_switch
 l=0.13u
 w=1u
 ng=1
@@ -402,12 +516,14 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 860 390 0 1 {name=l115 lab=IB2}
-C {lab_pin.sym} 860 450 0 1 {name=l116 lab=ib2_leg}
-C {lab_pin.sym} 820 420 0 0 {name=l117 lab=en_buf}
-C {lab_pin.sym} 860 420 0 1 {name=l118 lab=AVSS}
-T {drain switch, small drop at 0.3 uA} 780 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 420 0 0 {name=Mib2_legs_a
+N 3560 190 3560 150 {}
+N 3560 150 3760 150 {}
+N 3560 220 3720 220 {}
+C {lab_pin.sym} 3520 220 0 0 {name=l29 lab=en_buf}
+C {lab_pin.sym} 3720 220 0 1 {name=l30 lab=AVSS}
+T {drain switch, small
+drop at 0.3 uA} 3340 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4040 700 0 0 {name=Mib2_legs_a
 l=2u
 w=1.23u
 ng=1
@@ -415,12 +531,15 @@ m=7
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 390 0 1 {name=l119 lab=ib2_legs_a}
-C {lab_pin.sym} 1120 450 0 1 {name=l120 lab=AVSS}
-C {lab_pin.sym} 1080 420 0 0 {name=l121 lab=ngate}
-C {lab_pin.sym} 1120 420 0 1 {name=l122 lab=AVSS}
-T {seven legs for fast mode} 1040 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 420 0 0 {name=Mib2_legs_b
+N 4060 610 4060 640 {}
+N 4060 640 4060 670 {}
+N 4060 700 4220 700 {}
+N 4060 730 4060 800 {}
+N 3960 580 3960 700 {}
+N 3960 700 4020 700 {}
+T {seven legs
+for fast mode} 3860 725 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4040 580 0 0 {name=Mib2_legs_b
 l=2u
 w=1.23u
 ng=1
@@ -428,12 +547,15 @@ m=7
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1380 390 0 1 {name=l123 lab=ib2_legs_b}
-C {lab_pin.sym} 1380 450 0 1 {name=l124 lab=ib2_legs_a}
-C {lab_pin.sym} 1340 420 0 0 {name=l125 lab=ngate}
-C {lab_pin.sym} 1380 420 0 1 {name=l126 lab=AVSS}
-T {series stack, as leg a} 1300 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 420 0 0 {name=Mib2_legs_c
+N 4060 490 4060 520 {}
+N 4060 520 4060 550 {}
+N 4060 580 4220 580 {}
+N 3960 460 3960 580 {}
+N 3960 580 4020 580 {}
+C {lab_pin.sym} 4220 580 0 1 {name=l31 lab=AVSS}
+T {series stack,
+as leg a} 3840 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4040 460 0 0 {name=Mib2_legs_c
 l=2u
 w=1.23u
 ng=1
@@ -441,12 +563,15 @@ m=7
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1640 390 0 1 {name=l127 lab=ib2_legs_c}
-C {lab_pin.sym} 1640 450 0 1 {name=l128 lab=ib2_legs_b}
-C {lab_pin.sym} 1600 420 0 0 {name=l129 lab=ngate}
-C {lab_pin.sym} 1640 420 0 1 {name=l130 lab=AVSS}
-T {series stack, as leg a} 1560 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 420 0 0 {name=Mib2_legs_d
+N 4060 370 4060 400 {}
+N 4060 400 4060 430 {}
+N 4060 460 4220 460 {}
+N 3960 340 3960 460 {}
+N 3960 460 4020 460 {}
+C {lab_pin.sym} 4220 460 0 1 {name=l32 lab=AVSS}
+T {series stack,
+as leg a} 3840 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4040 340 0 0 {name=Mib2_legs_d
 l=2u
 w=1.23u
 ng=1
@@ -454,12 +579,15 @@ m=7
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1900 390 0 1 {name=l131 lab=ib2_legs}
-C {lab_pin.sym} 1900 450 0 1 {name=l132 lab=ib2_legs_c}
-C {lab_pin.sym} 1860 420 0 0 {name=l133 lab=ngate}
-C {lab_pin.sym} 1900 420 0 1 {name=l134 lab=AVSS}
-T {series stack, as leg a} 1820 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2140 420 0 0 {name=Mib2_switches
+N 4060 250 4060 280 {}
+N 4060 280 4060 310 {}
+N 4060 340 4220 340 {}
+N 4020 340 3960 340 {}
+C {lab_pin.sym} 4220 340 0 1 {name=l33 lab=AVSS}
+C {lab_pin.sym} 3960 340 0 0 {name=l34 lab=ngate}
+T {series stack,
+as leg a} 3840 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4040 220 0 0 {name=Mib2_switches
 l=0.13u
 w=1u
 ng=1
@@ -467,13 +595,16 @@ m=7
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2160 390 0 1 {name=l135 lab=IB2}
-C {lab_pin.sym} 2160 450 0 1 {name=l136 lab=ib2_legs}
-C {lab_pin.sym} 2120 420 0 0 {name=l137 lab=fast}
-C {lab_pin.sym} 2160 420 0 1 {name=l138 lab=AVSS}
-T {one drain switch per leg} 2080 465 0 0 0.2 0.2 {}
-T {VCMI reference and buffer} -260 620 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 680 0 0 {name=Mref_vcmi
+N 3760 150 4060 150 {}
+N 4060 150 4060 190 {}
+N 4060 150 4350 150 {}
+N 4060 220 4220 220 {}
+C {lab_pin.sym} 4020 220 0 0 {name=l35 lab=fast}
+C {lab_pin.sym} 4220 220 0 1 {name=l36 lab=AVSS}
+T {one drain switch
+per leg} 3840 240 0 0 0.2 0.2 {}
+T {VCMI reference and buffer} 4500 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4540 100 0 0 {name=Mref_vcmi
 l=2u
 w=4u
 ng=1
@@ -481,12 +612,14 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -180 650 0 1 {name=l139 lab=AVDD}
-C {lab_pin.sym} -180 710 0 1 {name=l140 lab=ref_vcmi}
-C {lab_pin.sym} -220 680 0 0 {name=l141 lab=pgate}
-C {lab_pin.sym} -180 680 0 1 {name=l142 lab=AVDD}
-T {half unit} -260 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 60 680 0 0 {name=Rref_vcmi
+N 4560 0 4560 70 {}
+N 4560 100 4560 70 {}
+N 4560 130 4560 300 {}
+N 4560 300 4560 460 {}
+N 4560 460 4560 740 {}
+C {lab_pin.sym} 4520 100 0 0 {name=l37 lab=pgate}
+T {half unit} 4580 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4560 770 0 0 {name=Rref_vcmi
 w=1u
 l=36.3u
 model=rppd
@@ -495,10 +628,8 @@ spiceprefix=X
 b=9
 m=1
 }
-C {lab_pin.sym} 60 650 0 1 {name=l143 lab=ref_vcmi}
-C {lab_pin.sym} 60 710 0 1 {name=l144 lab=AVSS}
-T {0.25 V at 2.5 uA} 0 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 680 0 0 {name=Mtail_vcmi
+T {0.25 V at 2.5 uA} 4440 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5020 100 0 0 {name=Mtail_vcmi
 l=2u
 w=8u
 ng=1
@@ -506,12 +637,16 @@ m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 650 0 1 {name=l145 lab=AVDD}
-C {lab_pin.sym} 340 710 0 1 {name=l146 lab=tail_vcmi}
-C {lab_pin.sym} 300 680 0 0 {name=l147 lab=pgate}
-C {lab_pin.sym} 340 680 0 1 {name=l148 lab=AVDD}
-T {two units: sinks the switched load} 260 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 680 0 0 {name=Min_vcmi_ref
+N 5040 0 5040 70 {}
+N 5040 100 5040 70 {}
+N 5040 130 5040 200 {}
+N 4880 200 4920 200 {}
+N 4920 200 5040 200 {}
+N 5040 200 5200 200 {}
+C {lab_pin.sym} 5000 100 0 0 {name=l38 lab=pgate}
+T {two units: sinks
+the switched load} 5140 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4860 300 0 0 {name=Min_vcmi_ref
 l=1u
 w=4u
 ng=1
@@ -519,12 +654,17 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 600 650 0 1 {name=l149 lab=tail_vcmi}
-C {lab_pin.sym} 600 710 0 1 {name=l150 lab=load_vcmi}
-C {lab_pin.sym} 560 680 0 0 {name=l151 lab=ref_vcmi}
-C {lab_pin.sym} 600 680 0 1 {name=l152 lab=AVDD}
-T {PMOS pair: input near 0.25 V} 520 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 680 0 0 {name=Min_vcmi_out
+N 4880 200 4880 270 {}
+N 4560 300 4840 300 {}
+N 4880 300 5040 300 {}
+N 4880 330 4880 560 {}
+N 4880 560 4880 620 {}
+N 4880 620 4880 670 {}
+N 5040 300 5040 320 {}
+C {lab_pin.sym} 5040 320 0 1 {name=l39 lab=AVDD}
+T {PMOS pair: input
+near 0.25 V} 4700 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5220 300 0 1 {name=Min_vcmi_out
 l=1u
 w=4u
 ng=1
@@ -532,12 +672,18 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 860 650 0 1 {name=l153 lab=tail_vcmi}
-C {lab_pin.sym} 860 710 0 1 {name=l154 lab=VCMI}
-C {lab_pin.sym} 820 680 0 0 {name=l155 lab=VCMI}
-C {lab_pin.sym} 860 680 0 1 {name=l156 lab=AVDD}
-T {matches the reference side} 780 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 680 0 0 {name=Mload_vcmi_diode
+N 5200 200 5200 270 {}
+N 5200 300 5040 300 {}
+N 5200 330 5200 440 {}
+N 5200 440 5200 670 {}
+N 5200 440 5280 440 {}
+N 5280 440 5280 300 {}
+N 5280 300 5240 300 {}
+N 5280 440 5360 440 {}
+N 5360 440 5460 440 {}
+N 5460 440 5560 440 {}
+T {matches the reference side} 5300 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 700 0 1 {name=Mload_vcmi_diode
 l=2u
 w=2u
 ng=1
@@ -545,12 +691,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 650 0 1 {name=l157 lab=load_vcmi}
-C {lab_pin.sym} 1120 710 0 1 {name=l158 lab=AVSS}
-C {lab_pin.sym} 1080 680 0 0 {name=l159 lab=load_vcmi}
-C {lab_pin.sym} 1120 680 0 1 {name=l160 lab=AVSS}
-T {long mirror for low offset} 1040 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 680 0 0 {name=Mload_vcmi_out
+N 4880 700 4880 730 {}
+N 4880 730 4880 800 {}
+N 4920 700 5040 700 {}
+N 5040 700 5160 700 {}
+N 4880 620 5040 620 {}
+N 5040 620 5040 700 {}
+T {long mirror for
+low offset} 4905 635 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5180 700 0 0 {name=Mload_vcmi_out
 l=2u
 w=2u
 ng=1
@@ -558,12 +707,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1380 650 0 1 {name=l161 lab=VCMI}
-C {lab_pin.sym} 1380 710 0 1 {name=l162 lab=AVSS}
-C {lab_pin.sym} 1340 680 0 0 {name=l163 lab=load_vcmi}
-C {lab_pin.sym} 1380 680 0 1 {name=l164 lab=AVSS}
-T {long mirror for low offset} 1300 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 680 0 0 {name=Mclamp_load_vcmi
+N 5200 700 5200 730 {}
+N 5200 730 5200 800 {}
+T {long mirror for
+low offset} 5060 635 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4680 700 0 0 {name=Mclamp_load_vcmi
 l=0.13u
 w=0.3u
 ng=1
@@ -571,12 +719,14 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1640 650 0 1 {name=l165 lab=load_vcmi}
-C {lab_pin.sym} 1640 710 0 1 {name=l166 lab=AVSS}
-C {lab_pin.sym} 1600 680 0 0 {name=l167 lab=en_b}
-C {lab_pin.sym} 1640 680 0 1 {name=l168 lab=AVSS}
-T {minimum clamp} 1560 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 680 0 0 {name=Mclamp_vcmi
+N 4700 670 4700 560 {}
+N 4700 560 4760 560 {}
+N 4760 560 4880 560 {}
+N 4700 700 4700 730 {}
+N 4700 730 4700 800 {}
+C {lab_pin.sym} 4660 700 0 0 {name=l40 lab=en_b}
+T {minimum clamp} 4720 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5340 700 0 0 {name=Mclamp_vcmi
 l=0.13u
 w=0.5u
 ng=1
@@ -584,23 +734,24 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1900 650 0 1 {name=l169 lab=VCMI}
-C {lab_pin.sym} 1900 710 0 1 {name=l170 lab=AVSS}
-C {lab_pin.sym} 1860 680 0 0 {name=l171 lab=en_b}
-C {lab_pin.sym} 1900 680 0 1 {name=l172 lab=AVSS}
-T {pulls VCMI to AVSS in power-down} 1820 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2140 680 0 0 {name=Cvcmi
+N 5360 670 5360 440 {}
+N 5360 700 5360 730 {}
+N 5360 730 5360 800 {}
+C {lab_pin.sym} 5320 700 0 0 {name=l41 lab=en_b}
+T {pulls VCMI to AVSS
+in power-down} 5380 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5460 510 0 1 {name=Cvcmi
 model=cap_cmim
 w=50u
 l=50u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2140 650 0 1 {name=l173 lab=VCMI}
-C {lab_pin.sym} 2140 710 0 1 {name=l174 lab=AVSS}
-T {3.8 pF against the switched load} 2080 725 0 0 0.2 0.2 {}
-T {VCMC reference and buffer} -260 880 0 0 0.35 0.35 {}
-C {sg13g2_pr/rppd.sym} -200 940 0 0 {name=Rref_vcmc
+N 5460 440 5460 480 {}
+C {lab_pin.sym} 5460 540 0 1 {name=l42 lab=AVSS}
+T {3.8 pF against the switched load} 5470 560 0 0 0.2 0.2 {}
+T {VCMC reference and buffer} 5900 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 6700 100 0 0 {name=Rref_vcmc
 w=1u
 l=41.5u
 model=rppd
@@ -609,10 +760,11 @@ spiceprefix=X
 b=9
 m=1
 }
-C {lab_pin.sym} -200 910 0 1 {name=l175 lab=AVDD}
-C {lab_pin.sym} -200 970 0 1 {name=l176 lab=ref_vcmc}
-T {0.3 V below AVDD at 2.5 uA} -260 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 940 0 0 {name=Mref_vcmc
+N 6700 0 6700 70 {}
+N 6700 130 6700 500 {}
+N 6700 500 6700 670 {}
+T {0.3 V below AVDD at 2.5 uA} 6715 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6680 700 0 0 {name=Mref_vcmc
 l=2u
 w=2u
 ng=1
@@ -620,12 +772,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 80 910 0 1 {name=l177 lab=ref_vcmc}
-C {lab_pin.sym} 80 970 0 1 {name=l178 lab=AVSS}
-C {lab_pin.sym} 40 940 0 0 {name=l179 lab=ngate}
-C {lab_pin.sym} 80 940 0 1 {name=l180 lab=AVSS}
-T {half unit} 0 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 940 0 0 {name=Mtail_vcmc
+N 6700 700 6700 730 {}
+N 6700 730 6700 800 {}
+C {lab_pin.sym} 6660 700 0 0 {name=l43 lab=ngate}
+T {half unit} 6720 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6210 620 0 0 {name=Mtail_vcmc
 l=2u
 w=4u
 ng=1
@@ -633,12 +784,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 910 0 1 {name=l181 lab=tail_vcmc}
-C {lab_pin.sym} 340 970 0 1 {name=l182 lab=AVSS}
-C {lab_pin.sym} 300 940 0 0 {name=l183 lab=ngate}
-C {lab_pin.sym} 340 940 0 1 {name=l184 lab=AVSS}
-T {unit tail} 260 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 940 0 0 {name=Min_vcmc_ref
+N 6230 560 6230 590 {}
+N 6230 620 6230 650 {}
+N 6230 650 6230 800 {}
+C {lab_pin.sym} 6190 620 0 0 {name=l44 lab=ngate}
+T {unit tail} 6250 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6380 500 0 1 {name=Min_vcmc_ref
 l=1u
 w=4u
 ng=1
@@ -646,12 +797,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 600 910 0 1 {name=l185 lab=load_vcmc}
-C {lab_pin.sym} 600 970 0 1 {name=l186 lab=tail_vcmc}
-C {lab_pin.sym} 560 940 0 0 {name=l187 lab=ref_vcmc}
-C {lab_pin.sym} 600 940 0 1 {name=l188 lab=AVSS}
-T {NMOS pair: input near 0.9 V} 520 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 940 0 0 {name=Min_vcmc_out
+N 6360 200 6360 470 {}
+N 6360 530 6360 560 {}
+N 6320 560 6360 560 {}
+N 6400 500 6600 500 {}
+N 6600 500 6700 500 {}
+N 6360 500 6230 500 {}
+T {NMOS pair: input
+near 0.9 V} 6250 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6080 500 0 0 {name=Min_vcmc_out
 l=1u
 w=4u
 ng=1
@@ -659,12 +813,20 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 860 910 0 1 {name=l189 lab=VCMC}
-C {lab_pin.sym} 860 970 0 1 {name=l190 lab=tail_vcmc}
-C {lab_pin.sym} 820 940 0 0 {name=l191 lab=VCMC}
-C {lab_pin.sym} 860 940 0 1 {name=l192 lab=AVSS}
-T {matches the reference side} 780 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 940 0 0 {name=Mload_vcmc_diode
+N 6100 130 6100 360 {}
+N 6100 360 6100 470 {}
+N 6100 360 5990 360 {}
+N 5990 360 5990 500 {}
+N 5990 500 6060 500 {}
+N 6100 500 6230 500 {}
+N 6100 530 6100 560 {}
+N 6100 560 6230 560 {}
+N 6230 560 6320 560 {}
+N 6230 500 6230 480 {}
+C {lab_pin.sym} 6230 480 0 1 {name=l45 lab=AVSS}
+T {matches the
+reference side} 6110 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6340 100 0 0 {name=Mload_vcmc_diode
 l=1u
 w=4u
 ng=1
@@ -672,12 +834,15 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 910 0 1 {name=l193 lab=AVDD}
-C {lab_pin.sym} 1120 970 0 1 {name=l194 lab=load_vcmc}
-C {lab_pin.sym} 1080 940 0 0 {name=l195 lab=load_vcmc}
-C {lab_pin.sym} 1120 940 0 1 {name=l196 lab=AVDD}
-T {wide: saturated 0.2 V below AVDD} 1040 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 940 0 0 {name=Mload_vcmc_out
+N 6360 0 6360 70 {}
+N 6360 100 6360 70 {}
+N 6360 130 6360 160 {}
+N 6360 160 6360 200 {}
+N 6360 160 6230 160 {}
+N 6230 160 6230 100 {}
+T {wide: saturated
+0.2 V below AVDD} 6250 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6120 100 0 1 {name=Mload_vcmc_out
 l=1u
 w=4u
 ng=1
@@ -685,12 +850,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1380 910 0 1 {name=l197 lab=AVDD}
-C {lab_pin.sym} 1380 970 0 1 {name=l198 lab=VCMC}
-C {lab_pin.sym} 1340 940 0 0 {name=l199 lab=load_vcmc}
-C {lab_pin.sym} 1380 940 0 1 {name=l200 lab=AVDD}
-T {wide: saturated 0.2 V below AVDD} 1300 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 940 0 0 {name=Mclamp_load_vcmc
+N 6100 0 6100 70 {}
+N 6100 100 6100 70 {}
+N 6140 100 6230 100 {}
+N 6230 100 6320 100 {}
+T {wide: saturated
+0.2 V below AVDD} 6110 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6560 100 0 1 {name=Mclamp_load_vcmc
 l=0.13u
 w=0.3u
 ng=1
@@ -698,12 +864,14 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1640 910 0 1 {name=l201 lab=AVDD}
-C {lab_pin.sym} 1640 970 0 1 {name=l202 lab=load_vcmc}
-C {lab_pin.sym} 1600 940 0 0 {name=l203 lab=en_buf}
-C {lab_pin.sym} 1640 940 0 1 {name=l204 lab=AVDD}
-T {minimum clamp} 1560 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 940 0 0 {name=Mclamp_vcmc
+N 6540 0 6540 70 {}
+N 6540 100 6540 70 {}
+N 6540 130 6540 200 {}
+N 6540 200 6450 200 {}
+N 6450 200 6360 200 {}
+C {lab_pin.sym} 6580 100 0 1 {name=l46 lab=en_buf}
+T {minimum clamp} 6560 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5920 700 0 0 {name=Mclamp_vcmc
 l=0.13u
 w=0.5u
 ng=1
@@ -711,215 +879,211 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1900 910 0 1 {name=l205 lab=VCMC}
-C {lab_pin.sym} 1900 970 0 1 {name=l206 lab=AVSS}
-C {lab_pin.sym} 1860 940 0 0 {name=l207 lab=en_b}
-C {lab_pin.sym} 1900 940 0 1 {name=l208 lab=AVSS}
-T {pulls VCMC to AVSS in power-down} 1820 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2140 940 0 0 {name=Cvcmc
+N 5940 670 5940 360 {}
+N 5940 700 5940 730 {}
+N 5940 730 5940 800 {}
+N 5990 360 5940 360 {}
+N 5940 360 5800 360 {}
+N 5800 360 5760 360 {}
+C {lab_pin.sym} 5900 700 0 0 {name=l47 lab=en_b}
+T {pulls VCMC to AVSS
+in power-down} 5780 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5800 640 0 0 {name=Cvcmc
 model=cap_cmim
 w=45u
 l=45u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2140 910 0 1 {name=l209 lab=VCMC}
-C {lab_pin.sym} 2140 970 0 1 {name=l210 lab=AVSS}
-T {3 pF: smaller load 0.6 pF, faster wake} 2080 985 0 0 0.2 0.2 {}
-T {estimated wire loads} -260 1140 0 0 0.35 0.35 {}
-C {sg13g2_pr/cap_cpara.sym} -200 1200 0 0 {name=Cwire_pgate
+N 5800 360 5800 610 {}
+N 5800 670 5800 690 {}
+C {lab_pin.sym} 5800 690 0 0 {name=l48 lab=AVSS}
+T {3 pF: smaller load 0.6 pF, faster wake} 5560 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2080 350 0 0 {name=Cwire_pgate
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} -200 1170 0 1 {name=l211 lab=pgate}
-C {lab_pin.sym} -200 1230 0 1 {name=l212 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 60 1200 0 0 {name=Cwire_ngate
+N 2080 300 2080 320 {}
+C {lab_pin.sym} 2080 380 0 1 {name=l49 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 2500 450 0 0 {name=Cwire_ngate
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 60 1170 0 1 {name=l213 lab=ngate}
-C {lab_pin.sym} 60 1230 0 1 {name=l214 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 320 1200 0 0 {name=Cwire_degen
+N 2500 400 2500 420 {}
+C {lab_pin.sym} 2500 480 0 1 {name=l50 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 2080 710 0 0 {name=Cwire_degen
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 320 1170 0 1 {name=l215 lab=degen}
-C {lab_pin.sym} 320 1230 0 1 {name=l216 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 580 1200 0 0 {name=Cwire_sense
+N 2200 680 2080 680 {}
+C {lab_pin.sym} 2080 740 0 1 {name=l51 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 1700 550 2 1 {name=Cwire_sense
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 580 1170 0 1 {name=l217 lab=sense}
-C {lab_pin.sym} 580 1230 0 1 {name=l218 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 840 1200 0 0 {name=Cwire_start_supply
+N 1700 600 1700 580 {}
+C {lab_pin.sym} 1700 520 0 1 {name=l52 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 1760 200 0 0 {name=Cwire_start_supply
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 840 1170 0 1 {name=l219 lab=start_supply}
-C {lab_pin.sym} 840 1230 0 1 {name=l220 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 1200 0 0 {name=Cwire_start_stack
+C {lab_pin.sym} 1760 230 0 1 {name=l53 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 1760 340 0 0 {name=Cwire_start_stack
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 1100 1170 0 1 {name=l221 lab=start_stack}
-C {lab_pin.sym} 1100 1230 0 1 {name=l222 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1360 1200 0 0 {name=Cwire_en_b
+C {lab_pin.sym} 1760 370 0 1 {name=l54 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 380 450 0 0 {name=Cwire_en_b
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 1360 1170 0 1 {name=l223 lab=en_b}
-C {lab_pin.sym} 1360 1230 0 1 {name=l224 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1620 1200 0 0 {name=Cwire_en_buf
+N 380 400 380 420 {}
+C {lab_pin.sym} 380 480 0 1 {name=l55 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 660 450 0 0 {name=Cwire_en_buf
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 1170 0 1 {name=l225 lab=en_buf}
-C {lab_pin.sym} 1620 1230 0 1 {name=l226 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1880 1200 0 0 {name=Cwire_fast
+N 660 400 660 420 {}
+C {lab_pin.sym} 660 480 0 1 {name=l56 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 1300 350 2 1 {name=Cwire_fast
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 1880 1170 0 1 {name=l227 lab=fast}
-C {lab_pin.sym} 1880 1230 0 1 {name=l228 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 2140 1200 0 0 {name=Cwire_fast_stack
+N 1300 400 1300 380 {}
+C {lab_pin.sym} 1300 320 0 1 {name=l57 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 1120 230 2 1 {name=Cwire_fast_stack
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 2140 1170 0 1 {name=l229 lab=fast_stack}
-C {lab_pin.sym} 2140 1230 0 1 {name=l230 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 2400 1200 0 0 {name=Cwire_ib1_leg
+N 1120 280 1120 260 {}
+C {lab_pin.sym} 1120 200 0 1 {name=l58 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 2980 490 0 0 {name=Cwire_ib1_leg
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 2400 1170 0 1 {name=l231 lab=ib1_leg}
-C {lab_pin.sym} 2400 1230 0 1 {name=l232 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 2660 1200 0 0 {name=Cwire_ib1_legs
+N 2900 460 2980 460 {}
+C {lab_pin.sym} 2980 520 0 1 {name=l59 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 3240 490 0 0 {name=Cwire_ib1_legs
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 2660 1170 0 1 {name=l233 lab=ib1_legs}
-C {lab_pin.sym} 2660 1230 0 1 {name=l234 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} -200 1460 0 0 {name=Cwire_ib2_leg
+N 3160 460 3240 460 {}
+C {lab_pin.sym} 3240 520 0 1 {name=l60 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 3720 310 0 0 {name=Cwire_ib2_leg
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} -200 1430 0 1 {name=l235 lab=ib2_leg}
-C {lab_pin.sym} -200 1490 0 1 {name=l236 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 60 1460 0 0 {name=Cwire_ib2_legs
+N 3560 280 3720 280 {}
+C {sg13g2_pr/cap_cpara.sym} 4220 310 0 0 {name=Cwire_ib2_legs
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 60 1430 0 1 {name=l237 lab=ib2_legs}
-C {lab_pin.sym} 60 1490 0 1 {name=l238 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 320 1460 0 0 {name=Cwire_ib2_leg_a
+N 4060 280 4220 280 {}
+C {sg13g2_pr/cap_cpara.sym} 3720 670 0 0 {name=Cwire_ib2_leg_a
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 320 1430 0 1 {name=l239 lab=ib2_leg_a}
-C {lab_pin.sym} 320 1490 0 1 {name=l240 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 580 1460 0 0 {name=Cwire_ib2_leg_b
+N 3560 640 3720 640 {}
+C {lab_pin.sym} 3720 700 0 1 {name=l63 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 3720 550 0 0 {name=Cwire_ib2_leg_b
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 580 1430 0 1 {name=l241 lab=ib2_leg_b}
-C {lab_pin.sym} 580 1490 0 1 {name=l242 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 840 1460 0 0 {name=Cwire_ib2_leg_c
+N 3560 520 3720 520 {}
+C {sg13g2_pr/cap_cpara.sym} 3720 430 0 0 {name=Cwire_ib2_leg_c
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 840 1430 0 1 {name=l243 lab=ib2_leg_c}
-C {lab_pin.sym} 840 1490 0 1 {name=l244 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 1460 0 0 {name=Cwire_ib2_legs_a
+N 3560 400 3720 400 {}
+C {sg13g2_pr/cap_cpara.sym} 4220 670 0 0 {name=Cwire_ib2_legs_a
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 1100 1430 0 1 {name=l245 lab=ib2_legs_a}
-C {lab_pin.sym} 1100 1490 0 1 {name=l246 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1360 1460 0 0 {name=Cwire_ib2_legs_b
+N 4060 640 4220 640 {}
+C {lab_pin.sym} 4220 700 0 1 {name=l66 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 4220 550 0 0 {name=Cwire_ib2_legs_b
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 1360 1430 0 1 {name=l247 lab=ib2_legs_b}
-C {lab_pin.sym} 1360 1490 0 1 {name=l248 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1620 1460 0 0 {name=Cwire_ib2_legs_c
+N 4060 520 4220 520 {}
+C {sg13g2_pr/cap_cpara.sym} 4220 430 0 0 {name=Cwire_ib2_legs_c
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 1430 0 1 {name=l249 lab=ib2_legs_c}
-C {lab_pin.sym} 1620 1490 0 1 {name=l250 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1880 1460 0 0 {name=Cwire_ib1
+N 4060 400 4220 400 {}
+C {sg13g2_pr/cap_cpara.sym} 3030 100 2 1 {name=Cwire_ib1
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 1880 1430 0 1 {name=l251 lab=IB1}
-C {lab_pin.sym} 1880 1490 0 1 {name=l252 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 2140 1460 0 0 {name=Cwire_ib2
+N 3030 150 3030 130 {}
+C {lab_pin.sym} 3030 70 0 1 {name=l69 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 3760 100 2 1 {name=Cwire_ib2
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 2140 1430 0 1 {name=l253 lab=IB2}
-C {lab_pin.sym} 2140 1490 0 1 {name=l254 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 2400 1460 0 0 {name=Cwire_ref_vcmi
+N 3760 150 3760 130 {}
+C {lab_pin.sym} 3760 70 0 1 {name=l70 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 4640 490 0 0 {name=Cwire_ref_vcmi
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 2400 1430 0 1 {name=l255 lab=ref_vcmi}
-C {lab_pin.sym} 2400 1490 0 1 {name=l256 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 2660 1460 0 0 {name=Cwire_tail_vcmi
+N 4560 460 4640 460 {}
+C {lab_pin.sym} 4640 520 0 1 {name=l71 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 4920 160 2 0 {name=Cwire_tail_vcmi
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 2660 1430 0 1 {name=l257 lab=tail_vcmi}
-C {lab_pin.sym} 2660 1490 0 1 {name=l258 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} -200 1720 0 0 {name=Cwire_load_vcmi
+N 4920 200 4920 190 {}
+C {lab_pin.sym} 4920 130 0 0 {name=l72 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 4760 610 0 0 {name=Cwire_load_vcmi
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} -200 1690 0 1 {name=l259 lab=load_vcmi}
-C {lab_pin.sym} -200 1750 0 1 {name=l260 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 60 1720 0 0 {name=Cwire_ref_vcmc
+N 4760 560 4760 580 {}
+C {lab_pin.sym} 4760 640 0 1 {name=l73 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 6600 550 0 0 {name=Cwire_ref_vcmc
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 60 1690 0 1 {name=l261 lab=ref_vcmc}
-C {lab_pin.sym} 60 1750 0 1 {name=l262 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 320 1720 0 0 {name=Cwire_tail_vcmc
+N 6600 500 6600 520 {}
+C {lab_pin.sym} 6600 580 0 1 {name=l74 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 6320 610 0 0 {name=Cwire_tail_vcmc
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 320 1690 0 1 {name=l263 lab=tail_vcmc}
-C {lab_pin.sym} 320 1750 0 1 {name=l264 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 580 1720 0 0 {name=Cwire_load_vcmc
+N 6320 560 6320 580 {}
+C {lab_pin.sym} 6320 640 0 1 {name=l75 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 6450 250 0 0 {name=Cwire_load_vcmc
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 580 1690 0 1 {name=l265 lab=load_vcmc}
-C {lab_pin.sym} 580 1750 0 1 {name=l266 lab=AVSS}
+N 6450 200 6450 220 {}
+C {lab_pin.sym} 6450 280 0 1 {name=l76 lab=AVSS}
