@@ -19,6 +19,7 @@ WAKE_CASES = {0: {"pre": 1, "force": -1}, 1: {"pre": 0, "force": 0}, 2: {"pre": 
 POWER_CLOCKS = 2048
 PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
 STDCELL_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+# Liberty nearest each corner in process and supply; the kit has none at -40 C slow or 85 C fast
 POWER_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
                  "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)", re.IGNORECASE)
