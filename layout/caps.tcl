@@ -2,360 +2,223 @@
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-namespace eval ::int1_caps {
-    variable pitch 5.47
-    variable pad_half 1.815
-    variable plate_half 2.615
-    variable columns 10
-
-    # The rows next to the plane sit 0.36 um further out, since Metal5 wider
-    # than 10 um needs 0.6 um to other Metal5 (M5.f).
-    variable plane_pitch 5.83
-    variable channel_pitch 8.55
-    variable escape_pitch 7.33
-    variable ring_left 15.5
-
-    variable bus_first 4.4
-    variable bus_pitch 1.4
-    variable bus_width 0.9
-    variable bus_order {BOTP TOPP X1P VGN VGP X1N TOPN BOTN}
-    variable avss_bus {2.8 3.8}
-    variable plane_left 2.0
-
-    # Metal3 tracks of a row, from its centre: top plate, bottom plate, pin
-    variable top_track 0.61
-    variable bottom_track -2.1
-    variable pin_track -0.745
-
-    # Capacitor of the rows at each distance from the centre, outward. Ci1P
-    # and Ci1N take distances with equal sums and equal sums of squares, and
-    # meet only once in each half, which keeps X1P and X1N rows apart.
-    variable row_caps {ci1p csp ci1n ci1n ci1n ci1p ci1p ci1p csn ci1n}
-    variable nets {
-        ci1p {VGN X1P} ci1n {VGP X1N} csp {TOPP BOTP} csn {TOPN BOTN}
-        crp {RTOPP RBOTP} crn {RTOPN RBOTN}
-    }
-
-    # Row whose free track carries each bus to its pin, P side below the
-    # centre and N side above
-    variable pin_rows {VGN 9 X1P 8 TOPP 7 BOTP 6 VGP 14 X1N 15 TOPN 16 BOTN 17}
+namespace eval ::caps {
+    namespace import ::draw::*
 }
 
-namespace eval ::int1_caps {
-    namespace import ::draw::on_grid ::draw::rect ::draw::pin
-}
-
-proc ::int1_caps::set_box {x0 y0 x1 y1} {
-    box [on_grid [expr {min($x0, $x1)}]] [on_grid [expr {min($y0, $y1)}]] \
-        [on_grid [expr {max($x0, $x1)}]] [on_grid [expr {max($y0, $y1)}]]
-}
-
-proc ::int1_caps::erase_rect {layer x0 y0 x1 y1} {
-    set_box $x0 $y0 $x1 $y1
-    erase $layer
-}
-
-# Place a square cut of the given drawn size
-proc ::int1_caps::cut {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc ::int1_caps::place {unit name x y} {
-    box [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
-    getcell $unit child 0 0 parent [on_grid $x] [on_grid $y]
-    identify $name
-    select clear
-}
-
-# Lay out the rows from the bottom: {name y kind cap}
-proc ::int1_caps::row_plan {} {
-    variable pitch
-    variable plane_pitch
-    variable channel_pitch
-    variable row_caps
-    variable plate_half
-
-    set plan {}
-    set y $plate_half
-    lappend plan [list ring_bottom $y ring {}]
-    for {set row 0} {$row < 10} {incr row} {
-        set y [expr {$y + $pitch}]
-        lappend plan [list row$row $y cap [lindex $row_caps [expr {9 - $row}]]]
-    }
-    foreach {name step kind cap} [list \
-            shield_low $plane_pitch dummy {} \
-            cr_low $channel_pitch cr crp \
-            cr_high $pitch cr crn \
-            shield_high $channel_pitch dummy {}] {
-        set y [expr {$y + $step}]
-        lappend plan [list $name $y $kind $cap]
-    }
-    for {set row 14} {$row < 24} {incr row} {
-        set step [expr {$row == 14 ? $plane_pitch : $pitch}]
-        set y [expr {$y + $step}]
-        lappend plan [list row$row $y cap [lindex $row_caps [expr {$row - 14}]]]
-    }
-    lappend plan [list ring_top [expr {$y + $pitch}] ring {}]
-    return $plan
-}
-
-proc ::int1_caps::draw {} {
-    variable pitch
-    variable pad_half
-    variable plate_half
-    variable columns
-    variable escape_pitch
-    variable ring_left
-    variable bus_first
-    variable bus_pitch
-    variable bus_width
-    variable bus_order
-    variable avss_bus
-    variable plane_left
-    variable nets
-    variable pin_rows
-    variable top_track
-    variable bottom_track
-    variable pin_track
-
-    # Clear what an earlier run saved, since load reads the old cell back
+# One 25 fF unit at a 5.47 um pitch, ten columns in rows, with a dummy ring, a dummy row on each side of
+# the two Cr rows, and a grounded Metal5 plane under the Cr rows. Each P capacitor's rows mirror its N
+# twin's about the centre line. The Cs rows are split at the centre column, P on one side of the centre
+# and N on the other, so both Cs halves keep their centroid at the centre.
+proc ::caps::draw {} {
     load int1_caps
-    set caller_snap [snap]
-    snap internal
-    select top cell
+    box -100 -100 200 200
     select area
     delete
     select clear
+    snap internal
     set unit [magic::gencell_makecell sg13g2::cap_cmim w 4.03 l 4.03]
 
-    # Set the column and row coordinates
-    set ring_x [expr {$ring_left + $plate_half}]
-    set x0 [expr {$ring_x + $escape_pitch}]
-    for {set column 0} {$column <= $columns} {incr column} {
-        set column_x($column) [expr {$x0 + $column * $pitch}]
-    }
-    set right_x $column_x($columns)
-    set width [expr {$right_x + $plate_half}]
-    set plan [row_plan]
-    foreach entry $plan {
-        lassign $entry name y kind cap
-        set row_y($name) $y
-        set row_cap($name) $cap
-    }
-    set height [expr {$row_y(ring_top) + $plate_half}]
-    set centre_y [expr {($row_y(cr_low) + $row_y(cr_high)) / 2.0}]
-    set plane_bottom [expr {$row_y(shield_low) - $plate_half}]
-    set plane_top [expr {$row_y(shield_high) + $plate_half}]
-    set cr_column(crp) 4
-    set cr_column(crn) 5
+    set width 82.76
+    set height 148.86
+    set ring_x 18.115
+    set right_x 80.145
+    set column_x {25.445 30.915 36.385 41.855 47.325 52.795 58.265 63.735 69.205 74.675}
+    set x0 [lindex $column_x 0]
+    set x4 [lindex $column_x 4]
+    set x5 [lindex $column_x 5]
+    set x9 [lindex $column_x 9]
 
-    # Place the units
+    # Rows from the bottom: name, height, top and bottom plate nets of the left and right halves
+    set rows {
+        ring_bottom 2.615 {} {}
+        d10 8.085 {VGP X1N} {VGP X1N}
+        d9 13.555 {VGN X1P} {VGN X1P}
+        d8 19.025 {TOPN BOTN} {TOPP BOTP}
+        d7 24.495 {VGN X1P} {VGN X1P}
+        d6 29.965 {VGP X1N} {VGP X1N}
+        d5 35.435 {VGP X1N} {VGP X1N}
+        d4 40.905 {VGN X1P} {VGN X1P}
+        d3 46.375 {TOPN BOTN} {TOPP BOTP}
+        d2 51.845 {VGN X1P} {VGN X1P}
+        d1 57.315 {VGP X1N} {VGP X1N}
+        shield_low 63.145 {} {}
+        cr_low 71.695 {} {}
+        cr_high 77.165 {} {}
+        shield_high 85.715 {} {}
+        u1 91.545 {VGN X1P} {VGN X1P}
+        u2 97.015 {VGP X1N} {VGP X1N}
+        u3 102.485 {TOPP BOTP} {TOPN BOTN}
+        u4 107.955 {VGP X1N} {VGP X1N}
+        u5 113.425 {VGN X1P} {VGN X1P}
+        u6 118.895 {VGN X1P} {VGN X1P}
+        u7 124.365 {VGP X1N} {VGP X1N}
+        u8 129.835 {TOPP BOTP} {TOPN BOTN}
+        u9 135.305 {VGP X1N} {VGP X1N}
+        u10 140.775 {VGN X1P} {VGN X1P}
+        ring_top 146.245 {} {}
+    }
+
+    # Metal4 buses left of the array, each 0.9 um wide, and the ground bus
+    array set bus {BOTP 4.85 TOPP 6.25 X1P 7.65 VGN 9.05 VGP 10.45 X1N 11.85 TOPN 13.25 BOTN 14.65}
+    array set reach {}
+
+    # Units
     puts "int1_caps: placing units"
-    foreach entry $plan {
-        lassign $entry name y kind cap
-        place $unit ${name}_ring_left $ring_x $y
-        place $unit ${name}_ring_right $right_x $y
-        for {set column 0} {$column < $columns} {incr column} {
-            set instance ${name}_$column
-            if {$kind eq "cr" && $column == $cr_column($cap)} {
-                set instance $cap
-            }
-            place $unit $instance $column_x($column) $y
+    foreach {name y left right} $rows {
+        foreach x [concat $ring_x $column_x $right_x] k {l 0 1 2 3 4 5 6 7 8 9 r} {
+            box $x $y $x $y
+            getcell $unit child 0 0 parent $x $y
+            identify ${name}_$k
         }
     }
+    select clear
 
-    # Draw the ring on Metal5 and TopMetal1
-    set outer_left [expr {$ring_x - $plate_half}]
-    set outer_right [expr {$right_x + $plate_half}]
-    foreach name {ring_bottom ring_top} {
-        set y $row_y($name)
-        rect m5 $outer_left [expr {$y - $plate_half}] $outer_right [expr {$y + $plate_half}]
-        rect m6 [expr {$ring_x - $pad_half}] [expr {$y - $pad_half}] \
-            [expr {$right_x + $pad_half}] [expr {$y + $pad_half}]
+    # Ring and dummies: Metal5 frame, TopMetal1 straps tied to it, and the plane under the Cr rows
+    rect m5 [expr {$ring_x - 2.615}] 0 [expr {$ring_x + 2.615}] $height
+    rect m5 [expr {$right_x - 2.615}] 0 [expr {$right_x + 2.615}] $height
+    rect m5 [expr {$ring_x - 2.615}] 0 [expr {$right_x + 2.615}] 5.23
+    rect m5 [expr {$ring_x - 2.615}] [expr {$height - 5.23}] [expr {$right_x + 2.615}] $height
+    rect m5 2.0 60.53 [expr {$right_x + 2.615}] 88.33
+    rect m6 [expr {$right_x - 1.815}] 0.8 [expr {$right_x + 1.815}] [expr {$height - 0.8}]
+    foreach {low high} {0.8 64.96 69.88 78.98 83.9 148.06} {
+        rect m6 [expr {$ring_x - 1.815}] $low [expr {$ring_x + 1.815}] $high
     }
-    foreach x [list $ring_x $right_x] {
-        rect m5 [expr {$x - $plate_half}] 0 [expr {$x + $plate_half}] $height
+    foreach y {2.615 63.145 85.715 146.245} {
+        rect m6 [expr {$ring_x - 1.815}] [expr {$y - 1.815}] [expr {$right_x + 1.815}] [expr {$y + 1.815}]
     }
-    rect m6 [expr {$right_x - $pad_half}] [expr {$row_y(ring_bottom) - $pad_half}] \
-        [expr {$right_x + $pad_half}] [expr {$row_y(ring_top) + $pad_half}]
-
-    # Break the left ring strap where the Cr channels cross it
-    foreach {low high} {ring_bottom shield_low cr_low cr_high shield_high ring_top} {
-        rect m6 [expr {$ring_x - $pad_half}] [expr {$row_y($low) - $pad_half}] \
-            [expr {$ring_x + $pad_half}] [expr {$row_y($high) + $pad_half}]
+    foreach y {2.615 71.695 146.245} {
+        rect via5 21.47 [expr {$y - 0.31}] 22.09 [expr {$y + 0.31}]
+    }
+    rect m4 2.8 60.83 3.8 88.03
+    for {set y 61.53} {$y < 87.5} {set y [expr {$y + 2.0}]} {
+        rect via4 3.2 [expr {$y - 0.1}] 3.4 [expr {$y + 0.1}]
     }
 
-    # Draw the grounded plane under the Cr rows and channels
-    rect m5 $plane_left $plane_bottom $outer_right $plane_top
-
-    # Strap the capacitor rows and draw their escapes
+    # Capacitor rows: straps, then each half's plates down to Metal3 wires at 0.61 um above the row (top
+    # plate) and 2.1 um below it (bottom plate)
     puts "int1_caps: strapping rows"
-    foreach entry $plan {
-        lassign $entry name y kind cap
-        if {$kind ne "cap"} {continue}
-        rect m5 [expr {$x0 - $plate_half}] [expr {$y - $plate_half}] \
-            [expr {$column_x(9) + $plate_half}] [expr {$y + $plate_half}]
-        rect m6 [expr {$x0 - 3.875}] [expr {$y - $pad_half}] \
-            [expr {$column_x(9) + $pad_half}] [expr {$y + $pad_half}]
+    foreach {name y left right} $rows {
+        if {$left eq ""} continue
+        if {$left eq $right} {
+            rect m5 [expr {$x0 - 2.615}] [expr {$y - 2.615}] [expr {$x9 + 2.615}] [expr {$y + 2.615}]
+            rect m6 [expr {$x0 - 3.875}] [expr {$y - 1.815}] [expr {$x9 + 1.815}] [expr {$y + 1.815}]
+        } else {
+            rect m5 [expr {$x0 - 2.615}] [expr {$y - 2.615}] [expr {$x4 + 2.615}] [expr {$y + 2.615}]
+            rect m6 [expr {$x0 - 3.875}] [expr {$y - 1.815}] [expr {$x4 + 1.815}] [expr {$y + 1.815}]
+            rect m5 [expr {$x5 - 2.615}] [expr {$y - 2.615}] [expr {$x9 + 2.615}] [expr {$y + 2.615}]
+            rect m6 [expr {$x5 - 1.815}] [expr {$y - 1.815}] [expr {$x9 + 1.815}] [expr {$y + 1.815}]
+        }
+        lassign $left top bottom
 
-        # Drop the top plate through an island beside the row
-        set track [expr {$y + $top_track}]
+        # Top plate through an island of Metal5 beside the row
+        set track [expr {$y + 0.61}]
         rect m5 [expr {$x0 - 3.555}] [expr {$y - 0.31}] [expr {$x0 - 2.935}] [expr {$track + 0.15}]
+        rect via5 [expr {$x0 - 3.555}] [expr {$y - 0.31}] [expr {$x0 - 2.935}] [expr {$y + 0.31}]
         rect m4 [expr {$x0 - 4.15}] [expr {$track - 0.15}] [expr {$x0 - 3.095}] [expr {$track + 0.15}]
-        cut via5 [expr {$x0 - 3.245}] $y 0.62
-        cut via4 [expr {$x0 - 3.245}] $track 0.2
-        cut via3 [expr {$x0 - 4.0}] $track 0.2
+        rect via4 [expr {$x0 - 3.345}] [expr {$track - 0.1}] [expr {$x0 - 3.145}] [expr {$track + 0.1}]
+        rect via3 [expr {$x0 - 4.1}] [expr {$track - 0.1}] [expr {$x0 - 3.9}] [expr {$track + 0.1}]
+        h m3 $track $bus($top) [expr {$x0 - 4.0}]
+        via $bus($top) $track 3 4
+        lappend reach($top) $track
 
-        # Drop the bottom plate from a tab, 0.81 um clear of the MIM (MIM.i)
-        set track [expr {$y + $bottom_track}]
-        rect m5 [expr {$x0 - 3.075}] [expr {$y - $plate_half}] [expr {$x0 - 2.615}] [expr {$y - 1.6}]
+        # Bottom plate from a tab, 0.81 um clear of the MIM
+        set track [expr {$y - 2.1}]
+        rect m5 [expr {$x0 - 3.075}] [expr {$y - 2.615}] [expr {$x0 - 2.615}] [expr {$y - 1.6}]
         rect m4 [expr {$x0 - 4.15}] [expr {$track - 0.15}] [expr {$x0 - 2.775}] [expr {$track + 0.15}]
-        cut via4 [expr {$x0 - 2.925}] $track 0.2
-        cut via3 [expr {$x0 - 4.0}] $track 0.2
-    }
+        rect via4 [expr {$x0 - 3.025}] [expr {$track - 0.1}] [expr {$x0 - 2.825}] [expr {$track + 0.1}]
+        rect via3 [expr {$x0 - 4.1}] [expr {$track - 0.1}] [expr {$x0 - 3.9}] [expr {$track + 0.1}]
+        h m3 $track $bus($bottom) [expr {$x0 - 4.0}]
+        via $bus($bottom) $track 3 4
+        lappend reach($bottom) $track
 
-    # Strap the dummy rows into the ring
-    foreach name {shield_low shield_high} {
-        set y $row_y($name)
-        rect m6 [expr {$ring_x - $pad_half}] [expr {$y - $pad_half}] \
-            [expr {$right_x + $pad_half}] [expr {$y + $pad_half}]
-    }
+        # The right half of a Cs row returns over the left half: its top plate on TopMetal2 to an island
+        # over its bus, its bottom plate on Metal4 under the left half and Metal3 to its bus
+        if {$left ne $right} {
+            lassign $right top bottom
+            set xv [expr {$x5 + 2.735}]
+            rect via6 [expr {$xv - 0.95}] [expr {$y - 0.95}] [expr {$xv + 0.95}] [expr {$y + 0.95}]
+            rect m7 [expr {$bus($top) - 1.0}] [expr {$y - 1.0}] [expr {$xv + 1.0}] [expr {$y + 1.0}]
+            rect via6 [expr {$bus($top) - 0.95}] [expr {$y - 0.95}] [expr {$bus($top) + 0.95}] [expr {$y + 0.95}]
+            rect m6 [expr {$bus($top) - 0.95}] [expr {$y - 0.95}] [expr {$bus($top) + 0.95}] [expr {$y + 0.95}]
+            rect via5 [expr {$bus($top) - 0.31}] [expr {$y - 0.31}] [expr {$bus($top) + 0.31}] [expr {$y + 0.31}]
+            rect m5 [expr {$bus($top) - 0.42}] [expr {$y - 0.42}] [expr {$bus($top) + 0.42}] [expr {$y + 0.42}]
+            rect via4 [expr {$bus($top) - 0.1}] [expr {$y - 0.1}] [expr {$bus($top) + 0.1}] [expr {$y + 0.1}]
+            lappend reach($top) $y
 
-    # Split the Cr rows around their unit and cut its bottom plate out of the
-    # plane. Each Cr top plate leaves over the plane in a channel of its own,
-    # so it passes no bottom plate but its own.
-    puts "int1_caps: drawing Cr"
-    foreach {name direction} {cr_low -1 cr_high 1} {
-        set y $row_y($name)
-        set cap $row_cap($name)
-        set x $column_x($cr_column($cap))
-        rect m6 [expr {$ring_x - $pad_half}] [expr {$y - $pad_half}] \
-            [expr {$x - $pitch + $pad_half}] [expr {$y + $pad_half}]
-        rect m6 [expr {$x + $pitch - $pad_half}] [expr {$y - $pad_half}] \
-            [expr {$right_x + $pad_half}] [expr {$y + $pad_half}]
-
-        set edge [expr {$y + $direction * $plate_half}]
-        set tab_end [expr {$y + $direction * 3.075}]
-        set clear_end [expr {$y + $direction * 3.315}]
-        erase_rect m5 [expr {$x - 2.855}] [expr {$y - 2.855}] [expr {$x + 2.855}] [expr {$y + 2.855}]
-        erase_rect m5 [expr {$x - 0.54}] $edge [expr {$x + 0.54}] $clear_end
-        rect m5 [expr {$x - $plate_half}] [expr {$y - $plate_half}] \
-            [expr {$x + $plate_half}] [expr {$y + $plate_half}]
-        rect m5 [expr {$x - 0.3}] $edge [expr {$x + 0.3}] $tab_end
-
-        # Run the top plate out along its channel
-        set wire_near [expr {$y + $direction * 3.455}]
-        set wire_far [expr {$y + $direction * 5.095}]
-        rect m6 [expr {$x - 0.82}] [expr {$y + $direction * $pad_half}] [expr {$x + 0.82}] $wire_near
-        rect m6 0.3 $wire_near [expr {$x + 0.82}] $wire_far
-        set wire_y($cap) [expr {($wire_near + $wire_far) / 2.0}]
-
-        # Run the bottom plate out on Metal4 under the plane
-        set line_y [expr {$y + $direction * 2.925}]
-        rect m4 [expr {$x0 - 4.15}] [expr {$line_y - 0.15}] [expr {$x + 0.15}] [expr {$line_y + 0.15}]
-        set line($cap) $line_y
-    }
-
-    # Draw the buses
-    set bus_x {}
-    set index 0
-    foreach net $bus_order {
-        dict set bus_x $net [expr {$bus_first + $index * $bus_pitch}]
-        incr index
-    }
-    foreach net $bus_order {set bus_span($net) {}}
-    foreach entry $plan {
-        lassign $entry name y kind cap
-        if {$kind ne "cap"} {continue}
-        lassign [dict get $nets $cap] top bottom
-        lappend bus_span($top) [expr {$y + $top_track}]
-        lappend bus_span($bottom) [expr {$y + $bottom_track}]
-    }
-    dict for {net row} $pin_rows {
-        lappend bus_span($net) [expr {$row_y(row$row) + $pin_track}]
-    }
-    foreach net $bus_order {
-        set ys [lsort -real $bus_span($net)]
-        set x [dict get $bus_x $net]
-        rect m4 $x [expr {[lindex $ys 0] - 0.3}] [expr {$x + $bus_width}] [expr {[lindex $ys end] + 0.3}]
-    }
-    lassign $avss_bus avss_left avss_right
-    set shield_end [expr {[dict get $bus_x [lindex $bus_order end]] + $bus_width + 0.9}]
-    rect m4 $avss_left [expr {$plane_bottom + 0.3}] $avss_right [expr {$plane_top - 0.3}]
-
-    # Run each escape to its bus
-    foreach entry $plan {
-        lassign $entry name y kind cap
-        if {$kind ne "cap"} {continue}
-        foreach net [dict get $nets $cap] offset [list $top_track $bottom_track] {
-            set track [expr {$y + $offset}]
-            set bus [dict get $bus_x $net]
-            rect m3 $bus [expr {$track - 0.15}] [expr {$x0 - 3.85}] [expr {$track + 0.15}]
-            cut via3 [expr {$bus + $bus_width / 2.0}] $track 0.2
+            set track [expr {$y - 1.4}]
+            rect via4 [expr {$x5 - 0.1}] [expr {$track - 0.1}] [expr {$x5 + 0.1}] [expr {$track + 0.1}]
+            h m4 $track [expr {$x0 - 4.0}] $x5
+            rect via3 [expr {$x0 - 4.1}] [expr {$track - 0.1}] [expr {$x0 - 3.9}] [expr {$track + 0.1}]
+            h m3 $track $bus($bottom) [expr {$x0 - 4.0}]
+            via $bus($bottom) $track 3 4
+            lappend reach($bottom) $track
         }
     }
 
-    # Bring each bus to its pin on the track between two escapes
-    set pins {}
-    dict for {net row} $pin_rows {
-        set y [expr {$row_y(row$row) + $pin_track}]
-        set bus [dict get $bus_x $net]
-        rect m3 0 [expr {$y - 0.15}] [expr {$bus + $bus_width}] [expr {$y + 0.15}]
-        cut via3 [expr {$bus + $bus_width / 2.0}] $y 0.2
+    # Cr: one unit in each Cr row, its bottom plate cut out of the plane and its top plate out along a
+    # channel of its own over the plane, so it passes no bottom plate but its own
+    puts "int1_caps: drawing Cr"
+    foreach {y x direction} [list 71.695 $x4 -1 77.165 $x5 1] {
+        rect m6 [expr {$ring_x - 1.815}] [expr {$y - 1.815}] [expr {$x - 3.655}] [expr {$y + 1.815}]
+        rect m6 [expr {$x + 3.655}] [expr {$y - 1.815}] [expr {$right_x + 1.815}] [expr {$y + 1.815}]
+        box [expr {$x - 2.855}] [expr {$y - 2.855}] [expr {$x + 2.855}] [expr {$y + 2.855}]
+        erase m5
+        box [expr {$x - 0.54}] [expr {$y + $direction * 2.615}] [expr {$x + 0.54}] [expr {$y + $direction * 3.315}]
+        erase m5
+        rect m5 [expr {$x - 2.615}] [expr {$y - 2.615}] [expr {$x + 2.615}] [expr {$y + 2.615}]
+        rect m5 [expr {$x - 0.3}] [expr {$y + $direction * 2.615}] [expr {$x + 0.3}] [expr {$y + $direction * 3.075}]
+
+        # Top plate along its channel to the left edge
+        set near [expr {$y + $direction * 3.455}]
+        set far [expr {$y + $direction * 5.095}]
+        set wire [expr {$y + $direction * 4.275}]
+        rect m6 [expr {$x - 0.82}] [expr {$y + $direction * 1.815}] [expr {$x + 0.82}] $near
+        rect m6 0.3 $near [expr {$x + 0.82}] $far
+        rect m5 0.3 [expr {$wire - 0.31}] 1.31 [expr {$wire + 0.31}]
+        rect via5 0.69 [expr {$wire - 0.31}] 1.31 [expr {$wire + 0.31}]
+        rect m4 0.05 [expr {$wire - 0.15}] 0.6 [expr {$wire + 0.15}]
+        rect via4 0.35 [expr {$wire - 0.1}] 0.55 [expr {$wire + 0.1}]
+        rect via3 0.1 [expr {$wire - 0.1}] 0.3 [expr {$wire + 0.1}]
+        rect m3 0 [expr {$wire - 0.4}] 1.0 [expr {$wire + 0.4}]
+
+        # Bottom plate on Metal4 under the plane, to Metal2 under a grounded Metal3 shield
+        set line [expr {$y + $direction * 2.925}]
+        rect via4 [expr {$x - 0.1}] [expr {$line - 0.1}] [expr {$x + 0.1}] [expr {$line + 0.1}]
+        h m4 $line [expr {$x0 - 4.0}] $x
+        rect via3 [expr {$x0 - 4.1}] [expr {$line - 0.1}] [expr {$x0 - 3.9}] [expr {$line + 0.1}]
+        rect m3 [expr {$x0 - 4.8}] [expr {$line - 0.15}] [expr {$x0 - 3.85}] [expr {$line + 0.15}]
+        rect via2 [expr {$x0 - 4.7}] [expr {$line - 0.1}] [expr {$x0 - 4.5}] [expr {$line + 0.1}]
+        rect m2 0.45 [expr {$line - 0.15}] [expr {$x0 - 4.45}] [expr {$line + 0.15}]
+        rect via2 0.5 [expr {$line - 0.1}] 0.7 [expr {$line + 0.1}]
+        rect m3 0 [expr {$line - 0.4}] 1.0 [expr {$line + 0.4}]
+        rect m3 2.4 [expr {$line - 1.2}] 16.0 [expr {$line + 1.2}]
+        rect via3 3.2 [expr {$line - 0.1}] 3.4 [expr {$line + 0.1}]
+    }
+
+    # Buses, and pins on the left edge where the switches meet them
+    foreach net [array names bus] {
+        set ys [lsort -real $reach($net)]
+        rect m4 [expr {$bus($net) - 0.45}] [expr {[lindex $ys 0] - 0.3}] \
+            [expr {$bus($net) + 0.45}] [expr {[lindex $ys end] + 0.3}]
+    }
+    foreach {net y} {
+        X1P 22.995 X1N 23.595 BOTP 24.195 BOTN 25.705 BOTP 36.645 BOTP 42.115 TOPP 53.055 VGN 53.655
+        TOPN 90.045 VGP 90.645 BOTN 96.715 BOTN 109.165
+    } {
+        h m3 $y 0.15 $bus($net)
+        via $bus($net) $y 3 4
+        pin $net m3 0 [expr {$y - 0.15}] 0.6 [expr {$y + 0.15}]
+    }
+    h m3 62.0 0.15 3.3
+    rect via3 3.2 61.9 3.4 62.1
+    pin AVSS m3 0 61.85 0.6 62.15
+    foreach {net y} {RTOPP 67.42 RBOTP 68.77 RBOTN 80.09 RTOPN 81.44} {
         pin $net m3 0 [expr {$y - 0.4}] 1.0 [expr {$y + 0.4}]
-        lappend pins $net [list m3 0 [on_grid $y]]
     }
-
-    # Bring the Cr plates to pins at the left edge
-    foreach cap {crp crn} {
-        lassign [dict get $nets $cap] top bottom
-        set y $line($cap)
-        cut via4 $column_x($cr_column($cap)) $y 0.2
-        cut via3 [expr {$x0 - 4.0}] $y 0.2
-        rect m3 [expr {$x0 - 4.8}] [expr {$y - 0.15}] [expr {$x0 - 3.85}] [expr {$y + 0.15}]
-        cut via2 [expr {$x0 - 4.6}] $y 0.2
-        rect m2 0.45 [expr {$y - 0.15}] [expr {$x0 - 4.45}] [expr {$y + 0.15}]
-        cut via2 0.6 $y 0.2
-        pin $bottom m3 0 [expr {$y - 0.4}] 1.0 [expr {$y + 0.4}]
-        lappend pins $bottom [list m3 0 [on_grid $y]]
-
-        # Shield the bottom plate from the buses it passes under
-        rect m3 2.4 [expr {$y - 1.2}] $shield_end [expr {$y + 1.2}]
-        cut via3 [expr {($avss_left + $avss_right) / 2.0}] $y 0.2
-
-        set y $wire_y($cap)
-        rect m5 0.3 [expr {$y - 0.31}] 1.31 [expr {$y + 0.31}]
-        rect m4 0.05 [expr {$y - 0.15}] 0.6 [expr {$y + 0.15}]
-        pin $top m3 0 [expr {$y - 0.4}] 1.0 [expr {$y + 0.4}]
-        lappend pins $top [list m3 0 [on_grid $y]]
-        cut via5 1.0 $y 0.62
-        cut via4 0.45 $y 0.2
-        cut via3 0.2 $y 0.2
-    }
-
-    # Tie the dummy top plates to the ring Metal5 in the escape gap
-    set tie_x [expr {($ring_x + $x0) / 2.0}]
-    foreach name {ring_bottom cr_low ring_top} {
-        cut via5 $tie_x $row_y($name) 0.62
-    }
-
-    # Tie the plane to the ground bus and pin it
-    for {set y [expr {$plane_bottom + 1.0}]} {$y < $plane_top - 1.0} {set y [expr {$y + 2.0}]} {
-        cut via4 [expr {($avss_left + $avss_right) / 2.0}] $y 0.2
-    }
-    pin AVSS m3 0 [expr {$centre_y - 0.4}] $avss_right [expr {$centre_y + 0.4}]
-    cut via3 [expr {($avss_left + $avss_right) / 2.0}] $centre_y 0.2
-    lappend pins AVSS [list m3 0 [on_grid $centre_y]]
 
     select top cell
     save int1_caps
     writeall force $unit
-    snap $caller_snap
-    puts "int1_caps: [on_grid $width] x [on_grid $height] um"
-    return [dict create width [on_grid $width] height [on_grid $height] pins $pins]
-}
-
-proc int1_caps {} {
-    return [::int1_caps::draw]
+    puts "int1_caps: $width x $height um"
 }

@@ -1,262 +1,28 @@
-# Switch cell of the first integrator
+# First integrator switches and DAC logic
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-namespace eval switches {
-    variable finger 0.51
-    variable bar_pitch 0.6
-    variable bar_width 0.3
-    variable cache {}
-    variable layout {}
+namespace eval ::switches {
+    namespace import ::draw::*
 }
 
-namespace eval switches {
-    namespace import ::draw::on_grid ::draw::rect
-}
-
-proc switches::via1 {x y} {
-    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+# A column beside the array, on the array's own heights: the logic at the bottom, then bands of switches
+# with the P half below the array's centre and the N half above it. Each band's wires leave on the right
+# at the height of the array pin that they meet. Metal4 buses on the left carry the phases, references
+# and inputs from the top edge and the logic's outputs from the bottom.
+# Via1 on a kit cell's pin with Metal2 0.2 um wide, and a Metal2 stub
+proc ::switches::cell_via {x y} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.2}]
 }
 
-proc switches::label_port {name layer x0 y0 x1 y1} {
-    box [on_grid $x0] [on_grid $y0] [on_grid $x1] [on_grid $y1]
-    label $name c $layer
-    port make
+proc ::switches::stub {x y0 y1} {
+    rect m2 [expr {$x - 0.1}] [expr {min($y0, $y1)}] [expr {$x + 0.1}] [expr {max($y0, $y1)}]
 }
 
-proc switches::pin {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label_port $name $layer $x0 $y0 $x1 $y1
-}
-
-# Generate a transistor with its gate contacts below the channel
-# Only the drain strips (even) get Via1, so sources stay on Metal1 and drains rise on Metal2.
-proc switches::transistor {type w nf} {
-    variable cache
-    set key "$type $w $nf"
-    if {[dict exists $cache $key]} {return [dict get $cache $key]}
-    set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l 0.13 nf $nf m 1 \
-        topc 0 botc 1 viasrc 0 viadrn 100 viagate 0 doports 0]
-    dict set cache $key $cell
-    return $cell
-}
-
-# Draw one row of transistors
-# Each device is {name type w nf gate source drain}, placed from the right edge leftwards. Gate
-# bars run left below the row. The source (Metal1) and drain (Metal2) bars sit above the row in
-# the given order, bottom first: a source bar whose net is a left bus runs left to it, every other
-# bar runs right to its exit. Returns the row's top edge and the heights of its bars.
-proc switches::row {y0 devices order exits} {
-    variable finger
-    variable bar_pitch
-    variable bar_width
-    variable layout
-
-    set right [dict get $layout column_right]
-    set column_left [dict get $layout column_left]
-    set xconv [dict get $layout xconv]
-    set bus_x [dict get $layout bus]
-    set gate_ends [dict get $layout gate_ends]
-
-    # Place devices from the right edge
-    set placed {}
-    set edge $right
-    set previous ""
-    foreach device [lreverse $devices] {
-        lassign $device name type w nf
-        if {$previous ne ""} {
-            set edge [expr {$edge - ($previous eq $type ? 0.7 : 1.2)}]
-        }
-        set half [expr {($nf * $finger + 0.3) / 2.0}]
-        set center [expr {$edge - $half}]
-        set placed [linsert $placed 0 [concat $device [list $center $half]]]
-        set edge [expr {$center - $half}]
-        set previous $type
-    }
-    set count [llength $placed]
-
-    # Stack gate bars, nearest the row for the net that ends leftmost
-    set gate_nets {}
-    set last_device [dict create]
-    for {set index 0} {$index < $count} {incr index} {
-        set gate [lindex $placed $index 4]
-        if {[lsearch -exact $gate_nets $gate] < 0} {lappend gate_nets $gate}
-        dict set last_device $gate $index
-    }
-    set gate_nets [lsort -command [list switches::by_last $last_device] $gate_nets]
-
-    # Work out the row's heights
-    set has_nmos [expr {[lsearch -index 1 $placed n] >= 0}]
-    set has_pmos [expr {[lsearch -index 1 $placed p] >= 0}]
-    set top_gate_bar [expr {$y0 + 0.7 + $bar_pitch * ([llength $gate_nets] - 1) + $bar_width}]
-    set gate_contact [expr {$top_gate_bar + 0.38}]
-    set diff_bottom [expr {$gate_contact + 0.22}]
-    set widest 0
-    foreach device $placed {
-        set widest [expr {max($widest, [lindex $device 2])}]
-    }
-    set first_bar [expr {$diff_bottom + $widest + 0.35}]
-
-    # Place the instances
-    foreach device $placed {
-        lassign $device name type w nf gate source drain center half
-        set cell [transistor [expr {$type eq "n" ? "nmos" : "pmos"}] $w $nf]
-        set cy [expr {$diff_bottom + $w / 2.0 - 0.095}]
-        select cell [getcell $cell child 0 0 parent [on_grid $center] [on_grid $cy]]
-        identify $name
-    }
-
-    # Draw gate bars and contact drops
-    set gate_y [dict create]
-    set level 0
-    foreach gate $gate_nets {
-        set y [expr {$top_gate_bar - $bar_pitch * $level - $bar_width / 2.0}]
-        set device [lindex $placed [dict get $last_device $gate]]
-        set last_x [expr {[lindex $device 7] + ([lindex $device 3] - 1) * $finger / 2.0}]
-        set start [dict get $gate_ends $gate]
-        rect metal1 [expr {$start - 0.15}] [expr {$y - 0.15}] [expr {$last_x + 0.13}] [expr {$y + 0.15}]
-        via1 $start $y
-        dict set gate_y $gate $y
-        incr level
-    }
-    foreach device $placed {
-        lassign $device name type w nf gate source drain center half
-        set span [expr {($nf - 1) * $finger / 2.0 + 0.13}]
-        set y [expr {[dict get $gate_y $gate] - 0.15}]
-        rect metal1 [expr {$center - $span}] $y [expr {$center + $span}] [expr {$gate_contact + 0.08}]
-    }
-
-    # Raise each contact strip to its bar
-    set bar_y [dict create]
-    set level 0
-    foreach net $order {
-        dict set bar_y $net [expr {$first_bar + $bar_pitch * $level + $bar_width / 2.0}]
-        incr level
-    }
-    set row_top [expr {$first_bar + $bar_pitch * ($level - 1) + $bar_width}]
-    set strips {}
-    set layer_of [dict create]
-    foreach device $placed {
-        lassign $device name type w nf gate source drain center half
-        set middle [expr {$diff_bottom + $w / 2.0}]
-        for {set strip 0} {$strip <= $nf} {incr strip} {
-            set x [expr {$center + ($strip - $nf / 2.0) * $finger}]
-            if {$strip % 2 == 0} {
-                set net $drain
-                set layer metal2
-                rect metal2 [expr {$x - 0.1}] $middle [expr {$x + 0.1}] [expr {[dict get $bar_y $net] + 0.15}]
-                # Grow the narrow device's drain pad to the Metal1 minimum area
-                if {$w < 1} {
-                    set cy [expr {$diff_bottom + $w / 2.0 - 0.095}]
-                    rect metal1 [expr {$x - 0.15}] [expr {$cy - 0.01}] [expr {$x + 0.15}] [expr {$cy + 0.3}]
-                }
-            } else {
-                set net $source
-                set layer metal1
-                rect metal1 [expr {$x - 0.13}] $middle [expr {$x + 0.13}] [expr {[dict get $bar_y $net] + 0.15}]
-            }
-            if {[dict exists $layer_of $net] && [dict get $layer_of $net] ne $layer} {
-                error "switches: $net is a source and a drain in one row"
-            }
-            dict set layer_of $net $layer
-            lappend strips [list $x $net]
-            dict lappend strip_x $net $x
-        }
-    }
-
-    # Run bars to a bus, track or pin
-    set span [dict create]
-    foreach net $order {
-        set y [dict get $bar_y $net]
-        set xs [lsort -real [dict get $strip_x $net]]
-        if {[dict exists $bus_x $net]} {
-            if {[dict get $layer_of $net] ne "metal1"} {error "switches: $net must leave on Metal1"}
-            set x0 [dict get $bus_x $net]
-            set x1 [expr {[lindex $xs end] + 0.13}]
-            rect metal1 [expr {$x0 - 0.15}] [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
-            via1 $x0 $y
-        } else {
-            set x0 [expr {[lindex $xs 0] - 0.15}]
-            set x1 [dict get $exits $net]
-            if {[dict get $layer_of $net] eq "metal1"} {
-                rect metal1 $x0 [expr {$y - 0.15}] $xconv [expr {$y + 0.15}]
-                via1 $xconv $y
-                rect metal2 $xconv [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
-            } else {
-                rect metal2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
-            }
-        }
-        dict set span $net [list $x0 $x1]
-    }
-
-    # Check strips against bars
-    foreach strip $strips {
-        lassign $strip x net
-        foreach other $order {
-            if {$other eq $net} continue
-            if {[dict get $layer_of $other] ne [dict get $layer_of $net]} continue
-            if {[dict get $bar_y $other] > [dict get $bar_y $net]} continue
-            lassign [dict get $span $other] x0 x1
-            if {$x > $x0 - 0.5 && $x < $x1 + 0.5} {
-                error "switches: $net strip at $x crosses the $other bar"
-            }
-        }
-    }
-
-    # Tie the substrate to AVSS
-    if {$has_nmos} {
-        set avss_x [dict get $bus_x AVSS]
-        rect psubdiff $column_left $y0 $right [expr {$y0 + 0.3}]
-        rect metal1 $avss_x [expr {$y0 + 0.02}] [expr {$right - 0.02}] [expr {$y0 + 0.28}]
-        rect psubdiffcont [expr {$column_left + 0.07}] [expr {$y0 + 0.07}] [expr {$right - 0.07}] [expr {$y0 + 0.23}]
-        via1 $avss_x [expr {$y0 + 0.15}]
-    }
-
-    # Draw n-wells and tie them to AVDD
-    if {$has_pmos} {
-        set wells {}
-        set run {}
-        foreach device [concat $placed {{end n}}] {
-            if {[lindex $device 1] eq "p"} {
-                set edge_left [expr {[lindex $device 7] - [lindex $device 8] - 0.31}]
-                set edge_right [expr {[lindex $device 7] + [lindex $device 8] + 0.31}]
-                if {$run eq ""} {set run [list $edge_left $edge_right]} else {lset run 1 $edge_right}
-            } elseif {$run ne ""} {
-                lappend wells $run
-                set run {}
-            }
-        }
-        set tap_y [expr {$row_top + 0.6}]
-        set avdd_x [dict get $bus_x AVDD]
-        foreach well $wells {
-            lassign $well x0 x1
-            rect nwell $x0 [expr {$diff_bottom - 0.31}] $x1 [expr {$tap_y + 0.7}]
-            rect nsubdiff [expr {$x0 + 0.4}] $tap_y [expr {$x1 - 0.4}] [expr {$tap_y + 0.3}]
-            rect nsubdiffcont [expr {$x0 + 0.47}] [expr {$tap_y + 0.07}] [expr {$x1 - 0.47}] [expr {$tap_y + 0.23}]
-        }
-        rect metal1 $avdd_x [expr {$tap_y + 0.02}] [expr {[lindex $wells end 1] - 0.42}] [expr {$tap_y + 0.28}]
-        via1 $avdd_x [expr {$tap_y + 0.15}]
-        set row_top [expr {$tap_y + 0.7}]
-    }
-
-    return [list $row_top $bar_y $gate_y]
-}
-
-proc switches::by_last {last_device a b} {
-    return [expr {[dict get $last_device $a] - [dict get $last_device $b]}]
-}
-
-proc switches::cell_pin {cell_at name offset} {
-    return [expr {[dict get $cell_at $name] + $offset}]
-}
-
-proc int1_switches {} {
-    variable ::switches::layout
-
+proc ::switches::draw {} {
     load int1_switches
-    box -1000 -1000 1000 1000
+    box -100 -100 200 200
     select area
     delete
     select clear
@@ -265,288 +31,355 @@ proc int1_switches {} {
     gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
     load int1_switches
 
-    # Assign buses on the far side
-    set buses {
-        AVSS AVDD P1D P1DB P2DB P1 P2 CLR CLRB SELP SELNB P2D
-        VREFP VREFN INP INN X2N X2P VCM VCMI X1N
-    }
-    set pinned_buses {P1D P1DB P2DB P1 P2 P2D VREFP VREFN INP INN X2N X2P VCM VCMI X1N}
-    set bus_x [dict create]
-    set index 0
-    foreach net $buses {
-        dict set bus_x $net [expr {0.6 + 0.6 * $index}]
-        incr index
-    }
-    set column_left [expr {0.6 * $index + 1.2}]
-    set column_right [expr {$column_left + 12.4}]
-    set track_left [expr {$column_right + 1.2}]
+    set width 27.4
+    set height 148.86
+    set edge [expr {$width - 0.15}]
+    set avss 10.2
+    set avdd 26.6
 
-    # List rows bottom up: P side, Cr switches, N side
-    # Each row gives its devices and then its bars from the bottom up. The right-hand pins come out in
-    # the order of the array's pins, so the top cell can join them without crossings.
-    set rows {
-        dac_p {
-            {{xmrpp p 2 2 SELPB VREFP BOTP} {xmrpn n 2 1 SELN VREFN BOTP}}
-            {VREFP BOTP VREFN}
-        }
-        input_p {
-            {{xsip_n n 2 10 P1D INP BOTP} {xsip_p p 2 10 P1DB INP BOTP}}
-            {INP BOTP}
-        }
-        top_p {
-            {{xmtp1 n 2 1 P1 VCMI TOPP} {xmtp2 n 2 1 P2 VGN TOPP}}
-            {TOPP VCMI VGN}
-        }
-        clear_x {
-            {{xscx_n n 2 10 CLR X1N X1P} {xscx_p p 2 10 CLRB X1N X1P}}
-            {X1N X1P}
-        }
-        clear_n {
-            {{xmcgn n 2 2 CLR VCMI VGN}}
-            {VCMI VGN}
-        }
-        cr_p {
-            {{xmrtp1 n 0.3 1 P1 VCMI RTOPP} {xmrtp2 n 0.3 1 P2 VGN RTOPP}}
-            {VGN VCMI RTOPP}
-        }
-        sample_rp {
-            {{xsrbp_n n 2 2 P1D X2N RBOTP} {xsrbp_p p 2 2 P1DB X2N RBOTP}}
-            {X2N RBOTP}
-        }
-        reset_rp {
-            {{xsrmp_n n 2 2 P2D VCM RBOTP} {xsrmp_p p 2 2 P2DB VCM RBOTP}}
-            {RBOTP VCM}
-        }
-        reset_rn {
-            {{xsrmn_n n 2 2 P2D VCM RBOTN} {xsrmn_p p 2 2 P2DB VCM RBOTN}}
-            {VCM RBOTN}
-        }
-        sample_rn {
-            {{xsrbn_n n 2 2 P1D X2P RBOTN} {xsrbn_p p 2 2 P1DB X2P RBOTN}}
-            {RBOTN X2P}
-        }
-        cr_n {
-            {{xmrtn1 n 0.3 1 P1 VCMI RTOPN} {xmrtn2 n 0.3 1 P2 VGP RTOPN}}
-            {RTOPN VCMI VGP}
-        }
-        clear_p {
-            {{xmcgp n 2 2 CLR VCMI VGP}}
-            {VGP VCMI}
-        }
-        top_n {
-            {{xmtn1 n 2 1 P1 VCMI TOPN} {xmtn2 n 2 1 P2 VGP TOPN}}
-            {VGP VCMI TOPN}
-        }
-        input_n {
-            {{xsin_n n 2 10 P1D INN BOTN} {xsin_p p 2 10 P1DB INN BOTN}}
-            {INN BOTN}
-        }
-        dac_n {
-            {{xmrnp p 2 2 SELNB VREFP BOTN} {xmrnn n 2 1 SELP VREFN BOTN}}
-            {VREFP BOTN VREFN}
-        }
+    # Buses, each from the top edge down to its lowest tap, or from the logic up to its highest one
+    array set bus {
+        P2DB 0.45 P2D 1.05 P1 1.65 P2 2.25 VCMI 2.85 VCM 3.45 X2N 4.05 X2P 4.65
+        VREFN 5.25 SELZ 5.25 VREFP 5.85 SELZB 5.85 INP 6.45 CLRB 6.45 P1D 7.05 SELPB 7.05
+        P1DB 7.65 SELN 7.65 INN 8.25 CLR 8.25 SELP 8.85 SELNB 9.45
     }
 
-    # Choose the row of each right-hand pin
-    set pin_rows {
-        BOTP input_p TOPP top_p X1P clear_x VGN clear_n RTOPP cr_p RBOTP sample_rp
-        RBOTN sample_rn RTOPN cr_n VGP clear_p TOPN top_n BOTN input_n
-    }
-
-    # Assign tracks to nets that span rows
-    set row_names [dict keys $rows]
-    set net_rows [dict create]
-    foreach {row spec} $rows {
-        foreach net [lindex $spec 1] {
-            if {[dict exists $bus_x $net]} continue
-            dict lappend net_rows $net [lsearch -exact $row_names $row]
-        }
-    }
-    set track_x [dict create]
-    set columns {}
-    foreach net [dict keys $net_rows] {
-        set spanned [dict get $net_rows $net]
-        if {[llength $spanned] < 2} continue
-        set column 0
-        while {$column < [llength $columns] && [lindex $columns $column] >= [lindex $spanned 0]} {
-            incr column
-        }
-        if {$column == [llength $columns]} {
-            lappend columns [lindex $spanned end]
-        } else {
-            lset columns $column [lindex $spanned end]
-        }
-        dict set track_x $net [expr {$track_left + 0.6 * $column}]
-    }
-    set width [expr {$track_left + 0.6 * [llength $columns] + 0.8}]
-
-    # Place the standard cells
-    set cell_y 0.3
-    set cell_x $column_left
-    foreach {name cell} {
-        xnclr sg13g2_nand2_1 xiclr sg13g2_inv_1 xnselp sg13g2_nand2_1
-        xiselp sg13g2_inv_1 xnseln sg13g2_nand2_1 xiseln sg13g2_inv_1
+    # Logic: nine kit cells in one row, inputs taken from below and outputs from above
+    set yl 2.4
+    set pin [expr {$yl + 1.685}]
+    foreach {name cell x} {
+        xnp2v sg13g2_nor2_1 11.0 xnselp sg13g2_nand2_1 12.92 xiselp sg13g2_inv_1 14.84
+        xnseln sg13g2_nand2_1 16.28 xiseln sg13g2_inv_1 18.2 xnselz sg13g2_nand2_1 19.64
+        xiselz sg13g2_inv_1 21.56 xnclr sg13g2_nand2_1 23.0 xiclr sg13g2_inv_1 24.92
     } {
-        select cell [getcell $cell child 0 0 parent [switches::on_grid $cell_x] [switches::on_grid $cell_y]]
+        box $x $yl $x $yl
+        getcell $cell child 0 0 parent $x $yl
         identify $name
-        dict set cell_at $name $cell_x
-        set cell_x [expr {$cell_x + ($cell eq "sg13g2_nand2_1" ? 1.92 : 1.44)}]
     }
-    set cells_right $cell_x
-    set y_pin [expr {$cell_y + 1.685}]
-    set y_low [expr {$cell_y + 2.3}]
-    set y_high [expr {$cell_y + 2.9}]
-    set y_p2d [expr {$cell_y + 0.9}]
-    set nand_a 1.435
-    set nand_b 0.475
-    set nand_y 0.96
-    set inv_a 0.4675
-    set inv_y 0.97
+    select clear
 
-    # Pin the digital inputs
-    foreach {net name offset} [list EN xnclr $nand_b RUN xnclr $nand_a BS xnselp $nand_b BSB xnseln $nand_b] {
-        set x [switches::cell_pin $cell_at $name $offset]
-        switches::via1 $x $y_pin
-        switches::pin $net metal2 [expr {$x - 0.3}] [expr {$y_pin - 0.385}] [expr {$x + 0.3}] [expr {$y_pin + 0.215}]
+    # Inputs from the bottom edge
+    foreach {net x} {BS 13.395 BSB 16.755 EN 23.475 RUN 24.435} {
+        cell_via $x $pin
+        stub $x 0 $pin
+        pin $net m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.6
     }
 
-    # Feed P2D to both DAC gates
-    set p2d_x [dict get $bus_x P2D]
-    set right_a [switches::cell_pin $cell_at xnseln $nand_a]
-    switches::rect metal2 [expr {$p2d_x - 0.15}] [expr {$y_p2d - 0.15}] [expr {$right_a + 0.15}] [expr {$y_p2d + 0.15}]
-    foreach name {xnselp xnseln} {
-        set x [switches::cell_pin $cell_at $name $nand_a]
-        switches::rect metal2 [expr {$x - 0.15}] $y_p2d [expr {$x + 0.15}] $y_pin
-        switches::via1 $x $y_pin
-    }
-
-    # Join gates to their inverters
-    foreach {nand inv} {xnclr xiclr xnselp xiselp xnseln xiseln} {
-        set from [switches::cell_pin $cell_at $nand $nand_y]
-        set to [switches::cell_pin $cell_at $inv $inv_a]
-        switches::via1 $from $y_low
-        switches::rect metal2 $from [expr {$y_low - 0.15}] $to [expr {$y_low + 0.15}]
-        switches::rect metal2 [expr {$to - 0.15}] $y_pin [expr {$to + 0.15}] $y_low
-        switches::via1 $to $y_pin
-    }
-    foreach inv {xiclr xiselp xiseln} {
-        switches::via1 [switches::cell_pin $cell_at $inv $inv_y] $y_high
-    }
-
-    # Raise outputs to the buses
-    set risers [dict create \
-        CLR [list [switches::cell_pin $cell_at xnclr $nand_y] $y_low] \
-        CLRB [list [switches::cell_pin $cell_at xiclr $inv_y] $y_high] \
-        SELPB [list [switches::cell_pin $cell_at xnselp $nand_y] $y_low] \
-        SELP [list [switches::cell_pin $cell_at xiselp $inv_y] $y_high] \
-        SELNB [list [switches::cell_pin $cell_at xnseln $nand_y] $y_low] \
-        SELN [list [switches::cell_pin $cell_at xiseln $inv_y] $y_high]]
-    set line_y [expr {$cell_y + 4.55}]
-    foreach net {CLR CLRB SELP SELNB} {
-        lassign [dict get $risers $net] x y
-        switches::rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $line_y
-        switches::via1 $x $line_y
-        set bus [dict get $bus_x $net]
-        switches::rect metal1 $bus [expr {$line_y - 0.15}] $x [expr {$line_y + 0.15}]
-        switches::via1 $bus $line_y
-        dict set bus_low $net $line_y
-        set line_y [expr {$line_y + 0.6}]
-    }
-    dict set bus_low P2D $y_p2d
-
-    # Draw the transistor rows
-    set gate_ends [dict create]
-    foreach net {P1D P1DB P2D P2DB P1 P2 CLR CLRB SELP SELNB} {
-        dict set gate_ends $net [dict get $bus_x $net]
-    }
-    dict set gate_ends SELPB [lindex [dict get $risers SELPB] 0]
-    dict set gate_ends SELN [lindex [dict get $risers SELN] 0]
-    set layout [dict create bus $bus_x column_left $column_left column_right $column_right \
-        xconv [expr {$column_right + 0.5}] gate_ends $gate_ends]
-    set y [expr {$line_y + 0.35}]
-    set bar_rows [dict create]
-    set gate_rows [dict create]
-    foreach {row spec} $rows {
-        lassign $spec devices order
-        set exits [dict create]
-        foreach net $order {
-            if {[dict exists $bus_x $net]} continue
-            if {[dict get $pin_rows $net] eq $row} {
-                dict set exits $net $width
-            } else {
-                dict set exits $net [dict get $track_x $net]
-            }
-        }
-        lassign [switches::row $y $devices $order $exits] top bar_y gate_y
-        dict for {net level} $bar_y {
-            dict lappend bar_rows $net $level
-            if {[dict exists $track_x $net]} {switches::via1 [dict get $track_x $net] $level}
-            if {[dict exists $pin_rows $net] && [dict get $pin_rows $net] eq $row} {
-                switches::label_port $net metal2 [expr {$width - 0.8}] [expr {$level - 0.15}] \
-                    $width [expr {$level + 0.15}]
-            }
-        }
-        dict for {net level} $gate_y {
-            dict lappend gate_rows $net $level
-        }
-        dict set row_bottom $row $y
-        set y [expr {$top + 0.6}]
-    }
-    set height [expr {$y + 0.6}]
-
-    # Draw the tracks
-    dict for {net x} $track_x {
-        set levels [lsort -real [dict get $bar_rows $net]]
-        switches::rect metal1 [expr {$x - 0.15}] [expr {[lindex $levels 0] - 0.15}] \
-            [expr {$x + 0.15}] [expr {[lindex $levels end] + 0.15}]
-    }
-
-    # Raise outputs to the first row
-    foreach net {SELPB SELN} {
-        lassign [dict get $risers $net] x low
-        set top [lindex [dict get $gate_rows $net] 0]
-        switches::rect metal2 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $top
-    }
-    lassign [dict get $risers SELN] x low
-    switches::label_port SELN metal2 [expr {$x - 0.15}] [expr {$low + 0.3}] [expr {$x + 0.15}] [expr {$low + 0.9}]
-
-    # Draw buses, pinned at the top edge
-    foreach net [lrange $buses 2 end] {
-        set x [dict get $bus_x $net]
-        set levels {}
-        if {[dict exists $gate_rows $net]} {set levels [dict get $gate_rows $net]}
-        if {[dict exists $bar_rows $net]} {set levels [concat $levels [dict get $bar_rows $net]]}
-        if {[dict exists $bus_low $net]} {lappend levels [dict get $bus_low $net]}
-        set levels [lsort -real $levels]
-        set low [expr {[lindex $levels 0] - 0.15}]
-        if {$net in $pinned_buses} {
-            switches::rect metal2 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $height
-            switches::label_port $net metal2 [expr {$x - 0.15}] [expr {$height - 0.6}] [expr {$x + 0.15}] $height
-        } else {
-            switches::rect metal2 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [expr {[lindex $levels end] + 0.15}]
+    # P2DB and P2D from their buses, P2V from the NOR to both NANDs, all below the row
+    foreach {net y xs} {P2DB 1.8 {11.515} P2D 0.6 {21.075} P2V 1.2 {14.355 17.715}} {
+        foreach x $xs {
+            cell_via $x $pin
+            stub $x $y $pin
+            via $x $y 2 3
         }
     }
-    set x [dict get $bus_x CLR]
-    set low [dict get $bus_low CLR]
-    switches::label_port CLR metal2 [expr {$x - 0.15}] [expr {$low + 0.3}] [expr {$x + 0.15}] [expr {$low + 0.9}]
+    h m3 1.8 $bus(P2DB) 11.515
+    h m3 0.6 $bus(P2D) 21.075
+    via $bus(P2DB) 1.8 3 4
+    via $bus(P2D) 0.6 3 4
+    set x 12.02
+    cell_via $x [expr {$yl + 0.9}]
+    stub $x 1.2 [expr {$yl + 0.9}]
+    via $x 1.2 2 3
+    h m3 1.2 $x 17.715
 
-    # Draw supply rails and straps
-    switches::pin AVSS metal1 0 0 $width 0.6
-    switches::pin AVDD metal1 0 [expr {$height - 0.6}] $width $height
-    switches::pin DVDD metal1 0 [expr {$cell_y + 3.56}] $cells_right [expr {$cell_y + 4.0}]
-    set x [dict get $bus_x AVSS]
-    switches::rect metal2 [expr {$x - 0.15}] 0.15 [expr {$x + 0.15}] [expr {[dict get $row_bottom dac_n] + 0.3}]
-    switches::via1 $x 0.3
-    set x [dict get $bus_x AVDD]
-    switches::rect metal2 [expr {$x - 0.15}] [dict get $row_bottom dac_p] [expr {$x + 0.15}] [expr {$height - 0.15}]
-    switches::via1 $x [expr {$height - 0.3}]
+    # BZ to both its gates from above, and down to its pin on Metal4
+    foreach x {12.4125 20.115} {
+        cell_via $x $pin
+        stub $x $pin 7.0
+        via $x 7.0 2 3
+    }
+    h m3 7.0 10.7 20.115
+    via 10.7 7.0 3 4
+    v m4 10.7 0 7.0
+    pin BZ m4 10.55 0 10.85 0.6
 
+    # Each NAND to its inverter, and every output up to its bus
+    foreach {nand inverter} {13.88 15.3075 17.24 18.6675 20.6 22.0275 23.96 25.3875} {
+        cell_via $nand [expr {$yl + 2.3}]
+        rect m2 [expr {$nand - 0.1}] [expr {$yl + 2.2}] $inverter [expr {$yl + 2.4}]
+        cell_via $inverter $pin
+        stub $inverter $pin [expr {$yl + 2.4}]
+    }
+    foreach {net x low y} {
+        SELPB 13.88 2.3 7.6 SELP 15.81 2.9 8.2 SELNB 17.24 2.3 8.8 SELN 19.17 2.9 9.4
+        SELZB 20.6 2.3 10.0 SELZ 22.53 2.9 10.6 CLR 23.96 2.3 11.2 CLRB 25.89 2.9 11.8
+    } {
+        cell_via $x [expr {$yl + $low}]
+        stub $x [expr {$yl + $low}] $y
+        via $x $y 2 3
+        h m3 $y $bus($net) $x
+        via $bus($net) $y 3 4
+    }
+
+    # Supplies of the row: DVDD down to its pin, ground to the AVSS strap
+    rect m1 26.36 [expr {$yl + 3.56}] 27.05 [expr {$yl + 4.0}]
+    via 26.8 [expr {$yl + 3.78}] 1 4
+    v m4 26.8 0 [expr {$yl + 3.78}]
+    pin DVDD m4 26.65 0 26.95 0.6
+    rect m1 [expr {$avss - 0.15}] [expr {$yl - 0.22}] 11.0 [expr {$yl + 0.22}]
+    via $avss $yl 1 2
+
+    # Shared: summing-node short (CLR) and bottom-plate short (SELZ), NMOS and PMOS strips in mirror order
+    set y 22.5
+    mos xscx_n sg13_lv_nmos 10 0.13 2 11.4 $y
+    mos xszb_n sg13_lv_nmos 10 0.13 2 13.5 $y
+    mos xszb_p sg13_lv_pmos 10 0.13 2 17.0 $y
+    mos xscx_p sg13_lv_pmos 10 0.13 2 19.1 $y
+    strips xscx_n {22.995 23.595 22.995}
+    strips xszb_n {24.195 25.705 24.195}
+    strips xszb_p {25.705 24.195 25.705}
+    strips xscx_p {23.595 22.995 23.595}
+    gate xscx_n [mid xscx_n 0] 34.2
+    gate xszb_n [mid xszb_n 0] 33.0
+    gate xszb_p [mid xszb_p 0] 33.6
+    gate xscx_p [mid xscx_p 0] 34.8
+    h m3 22.995 0.15 $edge
+    h m3 23.595 0.15 $edge
+    h m3 24.195 [at xszb_n 0] $edge
+    h m3 25.705 [at xszb_n 1] $edge
+    foreach {net y name} {SELZ 33.0 xszb_n SELZB 33.6 xszb_p CLR 34.2 xscx_n CLRB 34.8 xscx_p} {
+        h m3 $y $bus($net) [mid $name 0]
+        via $bus($net) $y 3 4
+    }
+    tap p 11.0 15.3 21.75
+    tap n 16.4 20.7 21.75
+    rect nwell 16.16 21.36 20.94 32.81
+
+    # P DAC: VREFN through the NMOS on SELN, VREFP through the PMOS on SELPB
+    set y 35.2
+    mos xmrpn sg13_lv_nmos 2 0.13 1 11.4 $y
+    mos xmrpp sg13_lv_pmos 4 0.13 1 17.0 $y
+    strips xmrpn {36.645 35.7}
+    strips xmrpp {36.645 37.5}
+    gate xmrpn [mid xmrpn 0] 40.3
+    gate xmrpp [mid xmrpp 0] 39.7
+    h m3 35.7 $bus(VREFN) [at xmrpn 1]
+    h m3 36.645 [at xmrpn 0] $edge
+    h m3 37.5 $bus(VREFP) [at xmrpp 1]
+    h m3 39.7 $bus(SELPB) [mid xmrpp 0]
+    h m3 40.3 $bus(SELN) [mid xmrpn 0]
+    foreach {net y} {VREFN 35.7 VREFP 37.5 SELPB 39.7 SELN 40.3} {via $bus($net) $y 3 4}
+    tap p 11.0 13.0 34.45
+    tap n 16.4 18.4 34.45
+
+    # P input switch, PMOS strips in mirror order
+    set y 41.0
+    mos xsip_n sg13_lv_nmos 10 0.13 2 11.4 $y
+    mos xsip_p sg13_lv_pmos 10 0.13 2 17.0 $y
+    strips xsip_n {41.5 42.115 41.5}
+    strips xsip_p {42.115 41.5 42.115}
+    gate xsip_n [mid xsip_n 0] 51.5
+    gate xsip_p [mid xsip_p 0] 52.1
+    h m3 41.5 $bus(INP) [at xsip_p 1]
+    h m3 42.115 [at xsip_n 1] $edge
+    h m3 51.5 $bus(P1D) [mid xsip_n 0]
+    h m3 52.1 $bus(P1DB) [mid xsip_p 0]
+    foreach {net y} {INP 41.5 P1D 51.5 P1DB 52.1} {via $bus($net) $y 3 4}
+    tap p 11.0 13.2 40.25
+    tap n 16.4 18.6 40.25
+    rect nwell 16.16 34.06 18.9 51.31
+
+    # P top plate to VCMI in p1 and to the summing node in p2, and the clear switch
+    set y 52.8
+    mos xmtp1 sg13_lv_nmos 2 0.13 1 11.4 $y
+    mos xmtp2 sg13_lv_nmos 2 0.13 1 12.81 $y
+    mos xmcgn sg13_lv_nmos 4 0.13 1 14.22 $y
+    strips xmtp1 {53.055 54.255}
+    strips xmtp2 {53.055 53.655}
+    strips xmcgn {53.655 54.255}
+    gate xmtp1 [mid xmtp1 0] 57.3
+    gate xmtp2 [mid xmtp2 0] 57.9
+    gate xmcgn [mid xmcgn 0] 58.5
+    h m3 53.055 [at xmtp1 0] $edge
+    h m3 53.655 [at xmtp2 1] $edge
+    h m3 54.255 $bus(VCMI) [at xmcgn 1]
+    h m3 57.3 $bus(P1) [mid xmtp1 0]
+    h m3 57.9 $bus(P2) [mid xmtp2 0]
+    h m3 58.5 $bus(CLR) [mid xmcgn 0]
+    foreach {net y} {VCMI 54.255 P1 57.3 P2 57.9 CLR 58.5} {via $bus($net) $y 3 4}
+    tap p 11.0 15.3 52.05
+
+    # Ground for the array, between the bands
+    via $avss 62.0 2 3
+    h m3 62.0 $avss $edge
+
+    # P Cr top plate, its strips dropping to their wires below it
+    set y 68.2
+    mos xmrtp1 sg13_lv_nmos 0.3 0.13 1 11.4 $y
+    mos xmrtp2 sg13_lv_nmos 0.3 0.13 1 12.81 $y
+    strips xmrtp1 {67.42 66.82}
+    strips xmrtp2 {67.42 66.22}
+    gate xmrtp1 [mid xmrtp1 0] 69.0
+    gate xmrtp2 [mid xmrtp2 0] 69.6
+    h m3 67.42 [at xmrtp1 0] $edge
+    h m3 66.22 0.15 [at xmrtp2 1]
+    h m3 66.82 $bus(VCMI) [at xmrtp1 1]
+    h m3 69.0 $bus(P1) [mid xmrtp1 0]
+    h m3 69.6 $bus(P2) [mid xmrtp2 0]
+    foreach {net y} {VCMI 66.82 P1 69.0 P2 69.6} {via $bus($net) $y 3 4}
+
+    # Cr bottom plates: sampling x2 in p1d and resetting to VCM in p2d, both halves in one band
+    set y 72.43
+    foreach {name x strips} {
+        xsrbp 11.4 {73.53 72.93} xsrmp 12.81 {74.13 72.93} xsrmn 14.22 {74.13 75.33} xsrbn 15.63 {74.73 75.33}
+    } {
+        mos ${name}_n sg13_lv_nmos 4 0.13 1 $x $y
+        mos ${name}_p sg13_lv_pmos 4 0.13 1 [expr {$x + 6.6}] $y
+        strips ${name}_n $strips
+        strips ${name}_p $strips
+    }
+    foreach {name y} {xsrbp 76.93 xsrmp 78.13 xsrmn 78.13 xsrbn 76.93} {
+        gate ${name}_n [mid ${name}_n 0] $y
+        gate ${name}_p [mid ${name}_p 0] [expr {$y + 0.6}]
+    }
+    h m3 72.93 [at xsrbp_n 1] 24.0
+    h m3 73.53 $bus(X2N) [at xsrbp_p 0]
+    h m3 74.13 $bus(VCM) [at xsrmn_p 0]
+    h m3 74.73 $bus(X2P) [at xsrbn_p 0]
+    h m3 75.33 [at xsrmn_n 1] 24.6
+    h m3 76.93 $bus(P1D) [mid xsrbn_n 0]
+    h m3 77.53 $bus(P1DB) [mid xsrbn_p 0]
+    h m3 78.13 $bus(P2D) [mid xsrmn_n 0]
+    h m3 78.73 $bus(P2DB) [mid xsrmn_p 0]
+    foreach {net y} {X2N 73.53 VCM 74.13 X2P 74.73 P1D 76.93 P1DB 77.53 P2D 78.13 P2DB 78.73} {
+        via $bus($net) $y 3 4
+    }
+    tap p 11.0 16.8 71.68
+    tap n 17.4 23.3 71.68
+    rect nwell 17.16 71.29 23.54 76.74
+
+    # Cr bottom plates out to the array's pins, clear of the Cr top-plate wires
+    foreach {x from to} {24.0 72.93 68.77 24.6 75.33 80.09} {
+        v m4 $x $from $to
+        via $x $from 3 4
+        via $x $to 3 4
+        h m3 $to $x $edge
+    }
+
+    # N Cr top plate
+    set y 82.0
+    mos xmrtn1 sg13_lv_nmos 0.3 0.13 1 11.4 $y
+    mos xmrtn2 sg13_lv_nmos 0.3 0.13 1 12.81 $y
+    strips xmrtn1 {81.44 80.84}
+    strips xmrtn2 {81.44 80.24}
+    gate xmrtn1 [mid xmrtn1 0] 82.8
+    gate xmrtn2 [mid xmrtn2 0] 83.4
+    h m3 81.44 [at xmrtn1 0] $edge
+    h m3 80.24 0.15 [at xmrtn2 1]
+    h m3 80.84 $bus(VCMI) [at xmrtn1 1]
+    h m3 82.8 $bus(P1) [mid xmrtn1 0]
+    h m3 83.4 $bus(P2) [mid xmrtn2 0]
+    foreach {net y} {VCMI 80.84 P1 82.8 P2 83.4} {via $bus($net) $y 3 4}
+
+    # Metal1 of the 0.3 um strips is below the minimum area: widen each outwards
+    foreach {name y} {xmrtp1 68.2 xmrtp2 68.2 xmrtn1 82.0 xmrtn2 82.0} {
+        rect m1 [expr {[at $name 0] - 0.3}] [expr {$y + 0.045}] [at $name 0] [expr {$y + 0.255}]
+        rect m1 [at $name 1] [expr {$y + 0.045}] [expr {[at $name 1] + 0.3}] [expr {$y + 0.255}]
+    }
+
+    # N top plate and clear switch
+    set y 89.5
+    mos xmtn1 sg13_lv_nmos 2 0.13 1 11.4 $y
+    mos xmtn2 sg13_lv_nmos 2 0.13 1 12.81 $y
+    mos xmcgp sg13_lv_nmos 4 0.13 1 14.22 $y
+    strips xmtn1 {90.045 91.245}
+    strips xmtn2 {90.045 90.645}
+    strips xmcgp {90.645 91.245}
+    gate xmtn1 [mid xmtn1 0] 93.9
+    gate xmtn2 [mid xmtn2 0] 94.5
+    gate xmcgp [mid xmcgp 0] 95.1
+    h m3 90.045 [at xmtn1 0] $edge
+    h m3 90.645 [at xmtn2 1] $edge
+    h m3 91.245 $bus(VCMI) [at xmcgp 1]
+    h m3 93.9 $bus(P1) [mid xmtn1 0]
+    h m3 94.5 $bus(P2) [mid xmtn2 0]
+    h m3 95.1 $bus(CLR) [mid xmcgp 0]
+    foreach {net y} {VCMI 91.245 P1 93.9 P2 94.5 CLR 95.1} {via $bus($net) $y 3 4}
+    tap p 11.0 15.3 88.75
+
+    # Summing nodes from the top-plate bands up to the Cr switches
+    foreach {from to} {53.655 66.22 80.24 90.645} {
+        v m4 13.47 $from $to
+        via 13.47 $from 3 4
+        via 13.47 $to 3 4
+    }
+
+    # N input switch
+    set y 96.0
+    mos xsin_n sg13_lv_nmos 10 0.13 2 11.4 $y
+    mos xsin_p sg13_lv_pmos 10 0.13 2 17.0 $y
+    strips xsin_n {97.6 96.715 97.6}
+    strips xsin_p {96.715 97.6 96.715}
+    gate xsin_n [mid xsin_n 0] 106.5
+    gate xsin_p [mid xsin_p 0] 107.1
+    h m3 96.715 [at xsin_n 1] $edge
+    h m3 97.6 $bus(INN) [at xsin_p 1]
+    h m3 106.5 $bus(P1D) [mid xsin_n 0]
+    h m3 107.1 $bus(P1DB) [mid xsin_p 0]
+    foreach {net y} {INN 97.6 P1D 106.5 P1DB 107.1} {via $bus($net) $y 3 4}
+    tap p 11.0 13.2 95.25
+    tap n 16.4 18.6 95.25
+    rect nwell 16.16 94.86 18.9 112.31
+
+    # N DAC: VREFN on SELP, VREFP on SELNB
+    set y 108.0
+    mos xmrnn sg13_lv_nmos 2 0.13 1 11.4 $y
+    mos xmrnp sg13_lv_pmos 4 0.13 1 17.0 $y
+    strips xmrnn {109.165 108.5}
+    strips xmrnp {109.165 109.9}
+    gate xmrnn [mid xmrnn 0] 113.1
+    gate xmrnp [mid xmrnp 0] 112.5
+    h m3 108.5 $bus(VREFN) [at xmrnn 1]
+    h m3 109.165 [at xmrnn 0] $edge
+    h m3 109.9 $bus(VREFP) [at xmrnp 1]
+    h m3 112.5 $bus(SELNB) [mid xmrnp 0]
+    h m3 113.1 $bus(SELP) [mid xmrnn 0]
+    foreach {net y} {VREFN 108.5 VREFP 109.9 SELNB 112.5 SELP 113.1} {via $bus($net) $y 3 4}
+    tap p 11.0 13.0 107.25
+    tap n 16.4 18.4 107.25
+
+    # Taps to the supply straps: AVSS on the left of the switches, AVDD on the right
+    foreach y {21.75 34.45 40.25 52.05 71.68 88.75 95.25 107.25} {
+        rect m1 [expr {$avss - 0.15}] [expr {$y - 0.15}] 11.0 [expr {$y + 0.15}]
+        via $avss $y 1 2
+    }
+    foreach {y from} {21.75 20.7 34.45 18.4 40.25 18.6 71.68 23.3 95.25 18.6 107.25 18.4} {
+        rect m1 $from [expr {$y - 0.15}] [expr {$avdd + 0.15}] [expr {$y + 0.15}]
+        via $avdd $y 1 2
+    }
+    v m2 $avss $yl 107.25
+    v m2 $avdd 21.75 $height
+
+    # Buses: from the top edge down, or from the logic up
+    foreach {net low high} [list \
+        P2DB 1.8 $height P2D 0.6 $height P1 57.3 $height P2 57.9 $height VCMI 54.255 $height \
+        VCM 74.13 $height X2N 73.53 $height X2P 74.73 $height VREFN 35.7 $height VREFP 37.5 $height \
+        INP 41.5 $height P1D 51.5 $height P1DB 52.1 $height INN 97.6 $height \
+        SELZ 10.6 33.0 SELZB 10.0 33.6 CLRB 11.8 34.8 SELPB 7.6 39.7 SELN 9.4 40.3 CLR 11.2 95.1 \
+        SELP 8.2 113.1 SELNB 8.8 112.5] {
+        v m4 $bus($net) $low $high
+        if {$high == $height} {
+            pin $net m4 [expr {$bus($net) - 0.15}] [expr {$height - 0.6}] [expr {$bus($net) + 0.15}] $height
+        }
+    }
+
+    # Other pins: the OTA's nets on the left, the array's on the right, supplies on their straps
+    foreach {net y} {X1P 22.995 X1N 23.595 VGN 66.22 VGP 80.24} {
+        pin $net m3 0 [expr {$y - 0.15}] 0.6 [expr {$y + 0.15}]
+    }
+    foreach {net y} {
+        X1P 22.995 X1N 23.595 BOTP 24.195 BOTN 25.705 BOTP 36.645 BOTP 42.115 TOPP 53.055 VGN 53.655
+        AVSS 62.0 RTOPP 67.42 RBOTP 68.77 RBOTN 80.09 RTOPN 81.44 TOPN 90.045 VGP 90.645 BOTN 96.715
+        BOTN 109.165
+    } {
+        pin $net m3 [expr {$width - 0.6}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+    }
+    pin AVSS m2 [expr {$avss - 0.15}] $yl [expr {$avss + 0.15}] [expr {$yl + 0.6}]
+    pin AVDD m2 [expr {$avdd - 0.15}] [expr {$height - 0.6}] [expr {$avdd + 0.15}] $height
+
+    select top cell
     save int1_switches
-    foreach cell [dict values $::switches::cache] {
-        load $cell
-        save $cell
-    }
-    load int1_switches
-    puts "int1_switches: [switches::on_grid $width] x [switches::on_grid $height] um"
-    return [list $width $height]
+    writeall force {*}[cellname list children int1_switches]
+    puts "int1_switches: $width x $height um"
 }
