@@ -8,8 +8,10 @@ namespace eval ::caps {
 
 # One 25 fF unit at a 5.47 um pitch, ten columns in rows, with a dummy ring, a dummy row on each side of
 # the two Cr rows, and a grounded Metal5 plane under the Cr rows. Each P capacitor's rows mirror its N
-# twin's about the centre line. The Cs rows are split at the centre column, P on one side of the centre
-# and N on the other, so both Cs halves keep their centroid at the centre.
+# twin's about the centre line: Ci1P takes rows 1, 2, 9 and 10 above the centre and 4 to 7 below it, two
+# sets with equal sums, so its centroid is at the centre and no Ci1P row lies beside a Ci1N row. The Cs
+# rows are split at the centre column, P on one side and N on the other, so both Cs keep their centroid at
+# the centre too.
 proc ::caps::draw {} {
     load int1_caps
     box -100 -100 200 200
@@ -33,28 +35,28 @@ proc ::caps::draw {} {
     set rows {
         ring_bottom 2.615 {} {}
         d10 8.085 {VGP X1N} {VGP X1N}
-        d9 13.555 {VGN X1P} {VGN X1P}
+        d9 13.555 {VGP X1N} {VGP X1N}
         d8 19.025 {TOPN BOTN} {TOPP BOTP}
         d7 24.495 {VGN X1P} {VGN X1P}
-        d6 29.965 {VGP X1N} {VGP X1N}
-        d5 35.435 {VGP X1N} {VGP X1N}
+        d6 29.965 {VGN X1P} {VGN X1P}
+        d5 35.435 {VGN X1P} {VGN X1P}
         d4 40.905 {VGN X1P} {VGN X1P}
         d3 46.375 {TOPN BOTN} {TOPP BOTP}
-        d2 51.845 {VGN X1P} {VGN X1P}
+        d2 51.845 {VGP X1N} {VGP X1N}
         d1 57.315 {VGP X1N} {VGP X1N}
         shield_low 63.145 {} {}
         cr_low 71.695 {} {}
         cr_high 77.165 {} {}
         shield_high 85.715 {} {}
         u1 91.545 {VGN X1P} {VGN X1P}
-        u2 97.015 {VGP X1N} {VGP X1N}
+        u2 97.015 {VGN X1P} {VGN X1P}
         u3 102.485 {TOPP BOTP} {TOPN BOTN}
         u4 107.955 {VGP X1N} {VGP X1N}
-        u5 113.425 {VGN X1P} {VGN X1P}
-        u6 118.895 {VGN X1P} {VGN X1P}
+        u5 113.425 {VGP X1N} {VGP X1N}
+        u6 118.895 {VGP X1N} {VGP X1N}
         u7 124.365 {VGP X1N} {VGP X1N}
         u8 129.835 {TOPP BOTP} {TOPN BOTN}
-        u9 135.305 {VGP X1N} {VGP X1N}
+        u9 135.305 {VGN X1P} {VGN X1P}
         u10 140.775 {VGN X1P} {VGN X1P}
         ring_top 146.245 {} {}
     }
@@ -133,7 +135,8 @@ proc ::caps::draw {} {
         lappend reach($bottom) $track
 
         # The right half of a Cs row returns over the left half: its top plate on TopMetal2 to an island
-        # over its bus, its bottom plate on Metal4 under the left half and Metal3 to its bus
+        # over its bus, its bottom plate on Metal2 under the left half, far below its twin's plate, and
+        # Metal3 to its bus
         if {$left ne $right} {
             lassign $right top bottom
             set xv [expr {$x5 + 2.735}]
@@ -148,8 +151,9 @@ proc ::caps::draw {} {
 
             set track [expr {$y - 1.4}]
             rect via4 [expr {$x5 - 0.1}] [expr {$track - 0.1}] [expr {$x5 + 0.1}] [expr {$track + 0.1}]
-            h m4 $track [expr {$x0 - 4.0}] $x5
-            rect via3 [expr {$x0 - 4.1}] [expr {$track - 0.1}] [expr {$x0 - 3.9}] [expr {$track + 0.1}]
+            via $x5 $track 2 4
+            h m2 $track [expr {$x0 - 4.0}] $x5
+            via [expr {$x0 - 4.0}] $track 2 3
             h m3 $track $bus($bottom) [expr {$x0 - 4.0}]
             via $bus($bottom) $track 3 4
             lappend reach($bottom) $track

@@ -46,8 +46,8 @@ proc ::int1::draw {} {
     # OTA outputs down to the switches' shorting band, inputs to the Cr bands either side of the centre
     set gap [expr {$ota_x + 43.9}]
     foreach {x from to} [list \
-            $gap [expr {$ota_y + 26.3}] [expr {$base + 22.995}] \
-            [expr {$gap + 0.6}] [expr {$ota_y + 26.9}] [expr {$base + 23.595}] \
+            $gap [expr {$ota_y + 28.7}] [expr {$base + 22.995}] \
+            [expr {$gap + 0.6}] [expr {$ota_y + 29.3}] [expr {$base + 23.595}] \
             $gap [expr {$ota_y + 43.1}] [expr {$base + 66.22}] \
             [expr {$gap + 0.6}] [expr {$ota_y + 42.5}] [expr {$base + 80.24}]] {
         h m3 $from [expr {$ota_x + 42.6}] $x
@@ -56,8 +56,8 @@ proc ::int1::draw {} {
         via $x $to 3 4
         h m3 $to $x [expr {$switch_x + 0.3}]
     }
-    v m4 $gap 0 [expr {$ota_y + 26.3}]
-    v m4 [expr {$gap + 0.6}] 0 [expr {$ota_y + 26.9}]
+    v m4 $gap 0 [expr {$ota_y + 28.7}]
+    v m4 [expr {$gap + 0.6}] 0 [expr {$ota_y + 29.3}]
 
     # OTA to CMFB: output, bias and feedback nets across the strip between them
     foreach {x0 x1 y} {9.06 32.65 92.5 7.33 9.33 93.3 2.23 3.4 93.9} {

@@ -31,9 +31,9 @@ proc ::ota::draw {} {
     # Wire heights in each row and above it
     array set r1 {FP 2.05 FN 2.65 pad 2.05}
     array set g1 {CMC 9.55 NB 9.55 VBCM 10.15 NCX 10.15}
-    array set r2 {pad 11.5 FP 12.1 FN 12.7 VBCM 13.3 NB 13.9 NCX 14.5}
+    array set r2 {clamp 11.25 pad 11.5 FP 12.1 FN 12.7 VBCM 13.3 NB 13.9 NCX 14.5 boost 18.8}
     array set g2 {NGP 23.5 FN 23.5 EN 23.5 NGN 24.1 FP 24.1 NC 24.7 ENB 25.3}
-    array set r3 {OUTP 26.3 OUTN 26.9 pad 27.5 SP 28.1 L2P 28.1 SN 28.7}
+    array set r3 {pad 26.3 L2P 26.9 SP 27.5 SN 28.1 OUTP 28.7 OUTN 29.3}
     array set g3 {PC 42.3 IB 42.9 EN 43.5}
     array set r4 {SP 44.3 pad 44.3 SN 44.9 TAIL 45.5}
     array set g4 {IB 60.3}
@@ -71,70 +71,61 @@ proc ::ota::draw {} {
 
     # Row 2: the NMOS cascodes ABBA between their boosters, bias legs and the power-down clamps
     mos mnl2c sg13_lv_nmos 12 0.6 1 1.1 $y2
-    mos mnxp sg13_lv_nmos 0.5 0.13 1 2.98 $y2 {viasrc 0}
     mos mnbp sg13_lv_nmos 8 0.5 1 4.4 $y2
     mos mncp_a sg13_lv_nmos 12 0.6 1 6.2 $y2
     mos mncn sg13_lv_nmos 12 0.6 2 7.93 $y2
     mos mncp_b sg13_lv_nmos 12 0.6 1 10.79 $y2
     mos mnbn sg13_lv_nmos 8 0.5 1 12.67 $y2
-    mos mnxn sg13_lv_nmos 0.5 0.13 1 14.45 $y2 {viasrc 0}
     mos mnl1c sg13_lv_nmos 12 0.6 1 15.86 $y2
     mos mnl3 sg13_lv_nmos 6 0.6 1 18.34 $y2
-    mos mnxf sg13_lv_nmos 0.3 0.13 1 20.22 $y2 {viasrc 0}
-    mos mnxg sg13_lv_nmos 0.3 0.13 1 21.63 $y2 {viasrc 0}
-    mos mnxb sg13_lv_nmos 0.5 0.13 1 23.04 $y2 {viasrc 0}
-    mos mnxc sg13_lv_nmos 0.5 0.13 1 24.45 $y2 {viasrc 0}
-    mos mnxv sg13_lv_nmos 0.5 0.13 1 25.86 $y2 {viasrc 0}
-    mos mnxd sg13_lv_nmos 0.5 0.13 1 27.27 $y2 {viasrc 0}
-    mos mni sg13_lv_nmos 0.3 0.13 1 28.68 $y2 {viasrc 0}
     tap p 0.1 29.6 [expr {$y2 - 0.75}]
 
+    # Power-down clamps: drain up to its node, source down to the tap, gate tapped above the source.
+    # Metal1 of a 0.3 um drain strip is below the minimum area, so it is widened outwards.
+    foreach {name w x node gate} [list \
+        mnxp 0.5 2.98 $r2(clamp) $g2(ENB) mnxn 0.5 14.45 $r2(clamp) $g2(ENB) \
+        mnxf 0.3 20.22 $r2(FP) $g2(ENB) mnxg 0.3 21.63 $r2(FN) $g2(ENB) \
+        mnxb 0.5 23.04 $r2(NB) $g2(ENB) mnxc 0.5 24.45 $g2(NC) $g2(ENB) \
+        mnxv 0.5 25.86 $r2(VBCM) $g2(ENB) mnxd 0.5 27.27 $r2(NCX) $g2(ENB) \
+        mni 0.3 28.68 $g2(ENB) $g2(EN)] {
+        mos $name sg13_lv_nmos $w 0.13 1 $x $y2 {viasrc 0}
+        strips $name [list $node tap]
+        gate $name [at $name 1] $gate
+        if {$w < 0.5} {
+            rect m1 [expr {[at $name 0] - 0.3}] [expr {$y2 + 0.045}] [expr {[at $name 0] + 0.15}] [expr {$y2 + 0.255}]
+        }
+    }
+
     strips mnl2c [list $r2(pad) $r2(VBCM)]
-    strips mnxp [list $g2(NGP) tap]
-    strips mnbp [list $r2(pad) tap]
+    strips mnbp [list $r2(boost) tap]
     strips mncp_a [list $r2(FP) $r2(pad)]
     strips mncn [list $r2(FN) $r2(pad) $r2(FN)]
     strips mncp_b [list $r2(pad) $r2(FP)]
-    strips mnbn [list tap $r2(pad)]
-    strips mnxn [list $g2(NGN) tap]
+    strips mnbn [list tap $r2(boost)]
     strips mnl1c [list $r2(NB) $r2(pad)]
     strips mnl3 [list $r2(pad) $r2(NCX)]
-    strips mnxf [list $r2(FP) tap]
-    strips mnxg [list $r2(FN) tap]
-    strips mnxb [list $r2(NB) tap]
-    strips mnxc [list $g2(NC) tap]
-    strips mnxv [list $r2(VBCM) tap]
-    strips mnxd [list $r2(NCX) tap]
-    strips mni [list $g2(ENB) tap]
+    h m3 $r2(clamp) [at mnxp 0] [at mnbp 0]
+    h m3 $r2(clamp) [at mnbn 1] [at mnxn 0]
+    via [at mnbp 0] $r2(clamp) 2 3
+    via [at mnbn 1] $r2(clamp) 2 3
     h m3 $r2(FP) [at mncp_a 0] 36.99
     h m3 $r2(FN) [at mncn 0] 37.89
     h m3 $r2(VBCM) 2.23 [at mnxv 0]
     h m3 $r2(NB) [at mnl1c 0] 29.99
     h m3 $r2(NCX) [at mnl3 1] [at mnxd 0]
 
-    # Metal1 of a 0.3 um drain strip is below the minimum area: widen it outwards
-    foreach name {mnxf mnxg mni} {
-        rect m1 [expr {[at $name 0] - 0.3}] [expr {$y2 + 0.045}] [expr {[at $name 0] + 0.15}] [expr {$y2 + 0.255}]
-    }
-
     gate mnl2c [mid mnl2c 0] $g2(NC)
-    gate mnxp [at mnxp 1] $g2(ENB)
     gate mnbp [mid mnbp 0] $g2(FP)
     gate mncp_a [mid mncp_a 0] $g2(NGP)
     gate mncn [mid mncn 0] $g2(NGN)
     gate mncp_b [mid mncp_b 0] $g2(NGP)
     gate mnbn [mid mnbn 0] $g2(FN)
-    gate mnxn [at mnxn 1] $g2(ENB)
     gate mnl1c [mid mnl1c 0] $g2(NC)
     gate mnl3 [mid mnl3 0] $g2(NC)
-    foreach name {mnxf mnxg mnxb mnxc mnxv mnxd} {
-        gate $name [at $name 1] $g2(ENB)
-    }
-    gate mni [at mni 1] $g2(EN)
-    h m3 $g2(NGP) [at mnxp 0] [mid mncp_b 0]
+    h m3 $g2(NGP) [at mnbp 0] [mid mncp_b 0]
     h m3 $g2(FN) 13.11 [mid mnbn 0]
     h m3 $g2(FP) [mid mnbp 0] 6.51
-    h m3 $g2(NGN) [mid mncn 0] [at mnxn 0]
+    h m3 $g2(NGN) [mid mncn 0] [at mnbn 1]
     h m3 $g2(NC) [mid mnl2c 0] [at mnxc 0]
     h m3 $g2(ENB) [at mnxp 1] [at mni 0]
 
@@ -147,9 +138,6 @@ proc ::ota::draw {} {
     mos mpbn sg13_lv_pmos 8 1 1 12.17 $y3
     mos mpl3 sg13_lv_pmos 8 1 1 18.34 $y3
     mos mpl4 sg13_lv_pmos 2 2 1 21.3 $y3
-    mos mpxc sg13_lv_pmos 0.5 0.13 1 24.58 $y3 {viasrc 0}
-    mos mpxb sg13_lv_pmos 0.5 0.13 1 25.99 $y3 {viasrc 0}
-    mos mpi sg13_lv_pmos 0.3 0.13 1 27.4 $y3 {viasrc 0}
     tap n 1.0 28.3 [expr {$y3 - 0.75}]
 
     strips mpl2c [list $r3(L2P) $r3(pad)]
@@ -160,11 +148,6 @@ proc ::ota::draw {} {
     strips mpbn [list tap $r3(pad)]
     strips mpl3 [list $r3(pad) tap]
     strips mpl4 [list $g3(PC) tap]
-    strips mpxc [list $g3(PC) tap]
-    strips mpxb [list $g3(IB) tap]
-    strips mpi [list $r3(pad) tap]
-    set x [at mpi 0]
-    rect m1 [expr {$x + 0.15}] [expr {$y3 + 0.045}] [expr {$x - 0.3}] [expr {$y3 + 0.255}]
     h m3 $r3(OUTP) [at mpca 1] [expr {$width - 0.15}]
     h m3 $r3(OUTN) [at mpcb 1] [expr {$width - 0.15}]
     h m3 $r3(SP) [at mpca 0] [at mpca2 1]
@@ -178,9 +161,12 @@ proc ::ota::draw {} {
     gate mpbn [mid mpbn 0] $g3(IB)
     gate mpl3 [mid mpl3 0] $g3(IB)
     gate mpl4 [mid mpl4 0] $g3(PC)
-    foreach name {mpxc mpxb mpi} {
+    foreach {name w x node} [list mpxc 0.5 24.58 $g3(PC) mpxb 0.5 25.99 $g3(IB) mpi 0.3 27.4 $r3(pad)] {
+        mos $name sg13_lv_pmos $w 0.13 1 $x $y3 {viasrc 0}
+        strips $name [list $node tap]
         gate $name [at $name 1] $g3(EN)
     }
+    rect m1 [expr {[at mpi 0] - 0.3}] [expr {$y3 + 0.045}] [expr {[at mpi 0] + 0.15}] [expr {$y3 + 0.255}]
     h m3 $g3(PC) [mid mpl2c 0] [at mpxc 0]
     h m3 $g3(IB) [mid mpbp 0] [at mpxb 0]
     h m3 $g3(EN) [at mpxc 1] 29.34
@@ -254,13 +240,13 @@ proc ::ota::draw {} {
     foreach {net x stops} [list \
         L2 1.25 [list $r1(pad) $r2(pad)] \
         VBCM 2.23 [list $g1(VBCM) $r2(VBCM) $r3(pad) $height] \
-        NGP 4.55 [list $r2(pad) $g2(NGP) $r3(pad)] \
+        NGP 4.55 [list $r2(boost) $g2(NGP) $r3(pad)] \
         FP 6.51 [list $r1(FP) $r2(FP) $g2(FP)] \
         OUTP 7.33 [list $r2(pad) $r3(OUTP) $height] \
         OUTN 9.06 [list $r2(pad) $r3(OUTN) $height] \
         OUTP 10.94 [list $r2(pad) $r3(OUTP)] \
         FN 13.11 [list $r1(FN) $r2(FN) $g2(FN)] \
-        NGN 13.7 [list $r2(pad) $g2(NGN) $r3(pad)] \
+        NGN 13.7 [list $r2(boost) $g2(NGN) $r3(pad)] \
         NB 16.01 [list $g1(NB) $r2(NB)] \
         L1 16.99 [list $r1(pad) $r2(pad)] \
         NC 18.49 [list $r2(pad) $g2(NC) $r3(pad)] \

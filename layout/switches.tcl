@@ -6,20 +6,27 @@ namespace eval ::switches {
     namespace import ::draw::*
 }
 
-# A column beside the array, on the array's own heights: the logic at the bottom, then bands of switches
-# with the P half below the array's centre and the N half above it. Each band's wires leave on the right
-# at the height of the array pin that they meet. Metal4 buses on the left carry the phases, references
-# and inputs from the top edge and the logic's outputs from the bottom.
 # Via1 on a kit cell's pin with Metal2 0.2 um wide, and a Metal2 stub
 proc ::switches::cell_via {x y} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     rect m2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.2}]
 }
 
+# Metal3 from a bus to x, with its via on the bus
+proc ::switches::feed {net y x} {
+    variable bus
+    h m3 $y $bus($net) $x
+    via $bus($net) $y 3 4
+}
+
 proc ::switches::stub {x y0 y1} {
     rect m2 [expr {$x - 0.1}] [expr {min($y0, $y1)}] [expr {$x + 0.1}] [expr {max($y0, $y1)}]
 }
 
+# A column beside the array, on the array's own heights: the logic at the bottom, then bands of switches
+# with the P half below the array's centre and the N half above it. Each band's wires leave on the right
+# at the height of the array pin that they meet. Metal4 buses on the left carry the phases, references
+# and inputs from the top edge and the logic's outputs from the bottom.
 proc ::switches::draw {} {
     load int1_switches
     box -100 -100 200 200
@@ -38,6 +45,7 @@ proc ::switches::draw {} {
     set avdd 26.6
 
     # Buses, each from the top edge down to its lowest tap, or from the logic up to its highest one
+    variable bus
     array set bus {
         P2DB 0.45 P2D 1.05 P1 1.65 P2 2.25 VCMI 2.85 VCM 3.45 X2N 4.05 X2P 4.65
         VREFN 5.25 SELZ 5.25 VREFP 5.85 SELZB 5.85 INP 6.45 CLRB 6.45 P1D 7.05 SELPB 7.05
@@ -73,10 +81,8 @@ proc ::switches::draw {} {
             via $x $y 2 3
         }
     }
-    h m3 1.8 $bus(P2DB) 11.515
-    h m3 0.6 $bus(P2D) 21.075
-    via $bus(P2DB) 1.8 3 4
-    via $bus(P2D) 0.6 3 4
+    feed P2DB 1.8 11.515
+    feed P2D 0.6 21.075
     set x 12.02
     cell_via $x [expr {$yl + 0.9}]
     stub $x 1.2 [expr {$yl + 0.9}]
@@ -108,8 +114,7 @@ proc ::switches::draw {} {
         cell_via $x [expr {$yl + $low}]
         stub $x [expr {$yl + $low}] $y
         via $x $y 2 3
-        h m3 $y $bus($net) $x
-        via $bus($net) $y 3 4
+        feed $net $y $x
     }
 
     # Supplies of the row: DVDD down to its pin, ground to the AVSS strap
@@ -130,121 +135,138 @@ proc ::switches::draw {} {
     strips xszb_n {24.195 25.705 24.195}
     strips xszb_p {25.705 24.195 25.705}
     strips xscx_p {23.595 22.995 23.595}
-    gate xscx_n [mid xscx_n 0] 34.2
-    gate xszb_n [mid xszb_n 0] 33.0
-    gate xszb_p [mid xszb_p 0] 33.6
-    gate xscx_p [mid xscx_p 0] 34.8
     h m3 22.995 0.15 $edge
     h m3 23.595 0.15 $edge
     h m3 24.195 [at xszb_n 0] $edge
     h m3 25.705 [at xszb_n 1] $edge
-    foreach {net y name} {SELZ 33.0 xszb_n SELZB 33.6 xszb_p CLR 34.2 xscx_n CLRB 34.8 xscx_p} {
-        h m3 $y $bus($net) [mid $name 0]
-        via $bus($net) $y 3 4
+    foreach {name net level} {xszb_n SELZ 33.0 xszb_p SELZB 33.6 xscx_n CLR 34.2 xscx_p CLRB 34.8} {
+        gate $name [mid $name 0] $level
+        feed $net $level [mid $name 0]
     }
     tap p 11.0 15.3 21.75
     tap n 16.4 20.7 21.75
     rect nwell 16.16 21.36 20.94 32.81
 
-    # P DAC: VREFN through the NMOS on SELN, VREFP through the PMOS on SELPB
-    set y 35.2
-    mos xmrpn sg13_lv_nmos 2 0.13 1 11.4 $y
-    mos xmrpp sg13_lv_pmos 4 0.13 1 17.0 $y
-    strips xmrpn {36.645 35.7}
-    strips xmrpp {36.645 37.5}
-    gate xmrpn [mid xmrpn 0] 40.3
-    gate xmrpp [mid xmrpp 0] 39.7
-    h m3 35.7 $bus(VREFN) [at xmrpn 1]
-    h m3 36.645 [at xmrpn 0] $edge
-    h m3 37.5 $bus(VREFP) [at xmrpp 1]
-    h m3 39.7 $bus(SELPB) [mid xmrpp 0]
-    h m3 40.3 $bus(SELN) [mid xmrpn 0]
-    foreach {net y} {VREFN 35.7 VREFP 37.5 SELPB 39.7 SELN 40.3} {via $bus($net) $y 3 4}
-    tap p 11.0 13.0 34.45
-    tap n 16.4 18.4 34.45
+    # DAC of each half: VREFN through the NMOS, VREFP through the PMOS
+    foreach {y nmos pmos vrefn bottom vrefp ngate ngate_y pgate pgate_y} {
+        35.2 xmrpn xmrpp 35.7 36.645 37.5 SELN 40.3 SELPB 39.7
+        108.0 xmrnn xmrnp 108.5 109.165 109.9 SELP 113.1 SELNB 112.5
+    } {
+        mos $nmos sg13_lv_nmos 2 0.13 1 11.4 $y
+        mos $pmos sg13_lv_pmos 4 0.13 1 17.0 $y
+        strips $nmos [list $bottom $vrefn]
+        strips $pmos [list $bottom $vrefp]
+        gate $nmos [mid $nmos 0] $ngate_y
+        gate $pmos [mid $pmos 0] $pgate_y
+        h m3 $bottom [at $nmos 0] $edge
+        feed VREFN $vrefn [at $nmos 1]
+        feed VREFP $vrefp [at $pmos 1]
+        feed $ngate $ngate_y [mid $nmos 0]
+        feed $pgate $pgate_y [mid $pmos 0]
+        tap p 11.0 13.0 [expr {$y - 0.75}]
+        tap n 16.4 18.4 [expr {$y - 0.75}]
+    }
 
-    # P input switch, PMOS strips in mirror order
-    set y 41.0
-    mos xsip_n sg13_lv_nmos 10 0.13 2 11.4 $y
-    mos xsip_p sg13_lv_pmos 10 0.13 2 17.0 $y
-    strips xsip_n {41.5 42.115 41.5}
-    strips xsip_p {42.115 41.5 42.115}
-    gate xsip_n [mid xsip_n 0] 51.5
-    gate xsip_p [mid xsip_p 0] 52.1
-    h m3 41.5 $bus(INP) [at xsip_p 1]
-    h m3 42.115 [at xsip_n 1] $edge
-    h m3 51.5 $bus(P1D) [mid xsip_n 0]
-    h m3 52.1 $bus(P1DB) [mid xsip_p 0]
-    foreach {net y} {INP 41.5 P1D 51.5 P1DB 52.1} {via $bus($net) $y 3 4}
-    tap p 11.0 13.2 40.25
-    tap n 16.4 18.6 40.25
+    # Input switch of each half, PMOS strips in mirror order
+    foreach {y name input in bottom p1d p1db} {
+        41.0 xsip INP 41.5 42.115 51.5 52.1
+        96.0 xsin INN 97.6 96.715 106.5 107.1
+    } {
+        mos ${name}_n sg13_lv_nmos 10 0.13 2 11.4 $y
+        mos ${name}_p sg13_lv_pmos 10 0.13 2 17.0 $y
+        strips ${name}_n [list $in $bottom $in]
+        strips ${name}_p [list $bottom $in $bottom]
+        gate ${name}_n [mid ${name}_n 0] $p1d
+        gate ${name}_p [mid ${name}_p 0] $p1db
+        h m3 $bottom [at ${name}_n 1] $edge
+        feed $input $in [at ${name}_p 1]
+        feed P1D $p1d [mid ${name}_n 0]
+        feed P1DB $p1db [mid ${name}_p 0]
+        tap p 11.0 13.2 [expr {$y - 0.75}]
+        tap n 16.4 18.6 [expr {$y - 0.75}]
+    }
     rect nwell 16.16 34.06 18.9 51.31
+    rect nwell 16.16 94.86 18.9 112.31
 
-    # P top plate to VCMI in p1 and to the summing node in p2, and the clear switch
-    set y 52.8
-    mos xmtp1 sg13_lv_nmos 2 0.13 1 11.4 $y
-    mos xmtp2 sg13_lv_nmos 2 0.13 1 12.81 $y
-    mos xmcgn sg13_lv_nmos 4 0.13 1 14.22 $y
-    strips xmtp1 {53.055 54.255}
-    strips xmtp2 {53.055 53.655}
-    strips xmcgn {53.655 54.255}
-    gate xmtp1 [mid xmtp1 0] 57.3
-    gate xmtp2 [mid xmtp2 0] 57.9
-    gate xmcgn [mid xmcgn 0] 58.5
-    h m3 53.055 [at xmtp1 0] $edge
-    h m3 53.655 [at xmtp2 1] $edge
-    h m3 54.255 $bus(VCMI) [at xmcgn 1]
-    h m3 57.3 $bus(P1) [mid xmtp1 0]
-    h m3 57.9 $bus(P2) [mid xmtp2 0]
-    h m3 58.5 $bus(CLR) [mid xmcgn 0]
-    foreach {net y} {VCMI 54.255 P1 57.3 P2 57.9 CLR 58.5} {via $bus($net) $y 3 4}
-    tap p 11.0 15.3 52.05
+    # Top plate of each half to VCMI in p1 and to the summing node in p2, and the clear switch
+    foreach {y sample share clear top sum vcmi p1 p2 clr} {
+        52.8 xmtp1 xmtp2 xmcgn 53.055 53.655 54.255 57.3 57.9 58.5
+        89.5 xmtn1 xmtn2 xmcgp 90.045 90.645 91.245 93.9 94.5 95.1
+    } {
+        mos $sample sg13_lv_nmos 2 0.13 1 11.4 $y
+        mos $share sg13_lv_nmos 2 0.13 1 12.81 $y
+        mos $clear sg13_lv_nmos 4 0.13 1 14.22 $y
+        strips $sample [list $top $vcmi]
+        strips $share [list $top $sum]
+        strips $clear [list $sum $vcmi]
+        h m3 $top [at $sample 0] $edge
+        h m3 $sum [at $share 1] $edge
+        feed VCMI $vcmi [at $clear 1]
+        foreach {name net level} [list $sample P1 $p1 $share P2 $p2 $clear CLR $clr] {
+            gate $name [mid $name 0] $level
+            feed $net $level [mid $name 0]
+        }
+        tap p 11.0 15.3 [expr {$y - 0.75}]
+    }
 
     # Ground for the array, between the bands
     via $avss 62.0 2 3
     h m3 62.0 $avss $edge
 
-    # P Cr top plate, its strips dropping to their wires below it
-    set y 68.2
-    mos xmrtp1 sg13_lv_nmos 0.3 0.13 1 11.4 $y
-    mos xmrtp2 sg13_lv_nmos 0.3 0.13 1 12.81 $y
-    strips xmrtp1 {67.42 66.82}
-    strips xmrtp2 {67.42 66.22}
-    gate xmrtp1 [mid xmrtp1 0] 69.0
-    gate xmrtp2 [mid xmrtp2 0] 69.6
-    h m3 67.42 [at xmrtp1 0] $edge
-    h m3 66.22 0.15 [at xmrtp2 1]
-    h m3 66.82 $bus(VCMI) [at xmrtp1 1]
-    h m3 69.0 $bus(P1) [mid xmrtp1 0]
-    h m3 69.6 $bus(P2) [mid xmrtp2 0]
-    foreach {net y} {VCMI 66.82 P1 69.0 P2 69.6} {via $bus($net) $y 3 4}
+    # Cr top plate of each half, its strips dropping to their wires below it; the summing node leaves on
+    # the left, next to the centre, for the OTA
+    foreach {y sample share top vcmi sum p1 p2} {
+        68.2 xmrtp1 xmrtp2 67.42 66.82 66.22 69.0 69.6
+        82.0 xmrtn1 xmrtn2 81.44 80.84 80.24 82.8 83.4
+    } {
+        mos $sample sg13_lv_nmos 0.3 0.13 1 11.4 $y
+        mos $share sg13_lv_nmos 0.3 0.13 1 12.81 $y
+        strips $sample [list $top $vcmi]
+        strips $share [list $top $sum]
+        h m3 $top [at $sample 0] $edge
+        h m3 $sum 0.15 [at $share 1]
+        feed VCMI $vcmi [at $sample 1]
+        foreach {name net level} [list $sample P1 $p1 $share P2 $p2] {
+            gate $name [mid $name 0] $level
+            feed $net $level [mid $name 0]
+        }
+
+        # Metal1 of the 0.3 um strips is below the minimum area: widen each outwards
+        foreach name [list $sample $share] {
+            rect m1 [expr {[at $name 0] - 0.3}] [expr {$y + 0.045}] [at $name 0] [expr {$y + 0.255}]
+            rect m1 [at $name 1] [expr {$y + 0.045}] [expr {[at $name 1] + 0.3}] [expr {$y + 0.255}]
+        }
+    }
+
+    # Summing nodes from the top-plate bands to the Cr switches
+    foreach {from to} {53.655 66.22 80.24 90.645} {
+        v m4 13.47 $from $to
+        via 13.47 $from 3 4
+        via 13.47 $to 3 4
+    }
 
     # Cr bottom plates: sampling x2 in p1d and resetting to VCM in p2d, both halves in one band
     set y 72.43
-    foreach {name x strips} {
-        xsrbp 11.4 {73.53 72.93} xsrmp 12.81 {74.13 72.93} xsrmn 14.22 {74.13 75.33} xsrbn 15.63 {74.73 75.33}
+    foreach {name x strips gate} {
+        xsrbp 11.4 {73.53 72.93} 76.93 xsrmp 12.81 {74.13 72.93} 78.13
+        xsrmn 14.22 {74.13 75.33} 78.13 xsrbn 15.63 {74.73 75.33} 76.93
     } {
         mos ${name}_n sg13_lv_nmos 4 0.13 1 $x $y
         mos ${name}_p sg13_lv_pmos 4 0.13 1 [expr {$x + 6.6}] $y
         strips ${name}_n $strips
         strips ${name}_p $strips
-    }
-    foreach {name y} {xsrbp 76.93 xsrmp 78.13 xsrmn 78.13 xsrbn 76.93} {
-        gate ${name}_n [mid ${name}_n 0] $y
-        gate ${name}_p [mid ${name}_p 0] [expr {$y + 0.6}]
+        gate ${name}_n [mid ${name}_n 0] $gate
+        gate ${name}_p [mid ${name}_p 0] [expr {$gate + 0.6}]
     }
     h m3 72.93 [at xsrbp_n 1] 24.0
-    h m3 73.53 $bus(X2N) [at xsrbp_p 0]
-    h m3 74.13 $bus(VCM) [at xsrmn_p 0]
-    h m3 74.73 $bus(X2P) [at xsrbn_p 0]
     h m3 75.33 [at xsrmn_n 1] 24.6
-    h m3 76.93 $bus(P1D) [mid xsrbn_n 0]
-    h m3 77.53 $bus(P1DB) [mid xsrbn_p 0]
-    h m3 78.13 $bus(P2D) [mid xsrmn_n 0]
-    h m3 78.73 $bus(P2DB) [mid xsrmn_p 0]
-    foreach {net y} {X2N 73.53 VCM 74.13 X2P 74.73 P1D 76.93 P1DB 77.53 P2D 78.13 P2DB 78.73} {
-        via $bus($net) $y 3 4
-    }
+    feed X2N 73.53 [at xsrbp_p 0]
+    feed VCM 74.13 [at xsrmn_p 0]
+    feed X2P 74.73 [at xsrbn_p 0]
+    feed P1D 76.93 [mid xsrbn_n 0]
+    feed P1DB 77.53 [mid xsrbn_p 0]
+    feed P2D 78.13 [mid xsrmn_n 0]
+    feed P2DB 78.73 [mid xsrmn_p 0]
     tap p 11.0 16.8 71.68
     tap n 17.4 23.3 71.68
     rect nwell 17.16 71.29 23.54 76.74
@@ -256,88 +278,6 @@ proc ::switches::draw {} {
         via $x $to 3 4
         h m3 $to $x $edge
     }
-
-    # N Cr top plate
-    set y 82.0
-    mos xmrtn1 sg13_lv_nmos 0.3 0.13 1 11.4 $y
-    mos xmrtn2 sg13_lv_nmos 0.3 0.13 1 12.81 $y
-    strips xmrtn1 {81.44 80.84}
-    strips xmrtn2 {81.44 80.24}
-    gate xmrtn1 [mid xmrtn1 0] 82.8
-    gate xmrtn2 [mid xmrtn2 0] 83.4
-    h m3 81.44 [at xmrtn1 0] $edge
-    h m3 80.24 0.15 [at xmrtn2 1]
-    h m3 80.84 $bus(VCMI) [at xmrtn1 1]
-    h m3 82.8 $bus(P1) [mid xmrtn1 0]
-    h m3 83.4 $bus(P2) [mid xmrtn2 0]
-    foreach {net y} {VCMI 80.84 P1 82.8 P2 83.4} {via $bus($net) $y 3 4}
-
-    # Metal1 of the 0.3 um strips is below the minimum area: widen each outwards
-    foreach {name y} {xmrtp1 68.2 xmrtp2 68.2 xmrtn1 82.0 xmrtn2 82.0} {
-        rect m1 [expr {[at $name 0] - 0.3}] [expr {$y + 0.045}] [at $name 0] [expr {$y + 0.255}]
-        rect m1 [at $name 1] [expr {$y + 0.045}] [expr {[at $name 1] + 0.3}] [expr {$y + 0.255}]
-    }
-
-    # N top plate and clear switch
-    set y 89.5
-    mos xmtn1 sg13_lv_nmos 2 0.13 1 11.4 $y
-    mos xmtn2 sg13_lv_nmos 2 0.13 1 12.81 $y
-    mos xmcgp sg13_lv_nmos 4 0.13 1 14.22 $y
-    strips xmtn1 {90.045 91.245}
-    strips xmtn2 {90.045 90.645}
-    strips xmcgp {90.645 91.245}
-    gate xmtn1 [mid xmtn1 0] 93.9
-    gate xmtn2 [mid xmtn2 0] 94.5
-    gate xmcgp [mid xmcgp 0] 95.1
-    h m3 90.045 [at xmtn1 0] $edge
-    h m3 90.645 [at xmtn2 1] $edge
-    h m3 91.245 $bus(VCMI) [at xmcgp 1]
-    h m3 93.9 $bus(P1) [mid xmtn1 0]
-    h m3 94.5 $bus(P2) [mid xmtn2 0]
-    h m3 95.1 $bus(CLR) [mid xmcgp 0]
-    foreach {net y} {VCMI 91.245 P1 93.9 P2 94.5 CLR 95.1} {via $bus($net) $y 3 4}
-    tap p 11.0 15.3 88.75
-
-    # Summing nodes from the top-plate bands up to the Cr switches
-    foreach {from to} {53.655 66.22 80.24 90.645} {
-        v m4 13.47 $from $to
-        via 13.47 $from 3 4
-        via 13.47 $to 3 4
-    }
-
-    # N input switch
-    set y 96.0
-    mos xsin_n sg13_lv_nmos 10 0.13 2 11.4 $y
-    mos xsin_p sg13_lv_pmos 10 0.13 2 17.0 $y
-    strips xsin_n {97.6 96.715 97.6}
-    strips xsin_p {96.715 97.6 96.715}
-    gate xsin_n [mid xsin_n 0] 106.5
-    gate xsin_p [mid xsin_p 0] 107.1
-    h m3 96.715 [at xsin_n 1] $edge
-    h m3 97.6 $bus(INN) [at xsin_p 1]
-    h m3 106.5 $bus(P1D) [mid xsin_n 0]
-    h m3 107.1 $bus(P1DB) [mid xsin_p 0]
-    foreach {net y} {INN 97.6 P1D 106.5 P1DB 107.1} {via $bus($net) $y 3 4}
-    tap p 11.0 13.2 95.25
-    tap n 16.4 18.6 95.25
-    rect nwell 16.16 94.86 18.9 112.31
-
-    # N DAC: VREFN on SELP, VREFP on SELNB
-    set y 108.0
-    mos xmrnn sg13_lv_nmos 2 0.13 1 11.4 $y
-    mos xmrnp sg13_lv_pmos 4 0.13 1 17.0 $y
-    strips xmrnn {109.165 108.5}
-    strips xmrnp {109.165 109.9}
-    gate xmrnn [mid xmrnn 0] 113.1
-    gate xmrnp [mid xmrnp 0] 112.5
-    h m3 108.5 $bus(VREFN) [at xmrnn 1]
-    h m3 109.165 [at xmrnn 0] $edge
-    h m3 109.9 $bus(VREFP) [at xmrnp 1]
-    h m3 112.5 $bus(SELNB) [mid xmrnp 0]
-    h m3 113.1 $bus(SELP) [mid xmrnn 0]
-    foreach {net y} {VREFN 108.5 VREFP 109.9 SELNB 112.5 SELP 113.1} {via $bus($net) $y 3 4}
-    tap p 11.0 13.0 107.25
-    tap n 16.4 18.4 107.25
 
     # Taps to the supply straps: AVSS on the left of the switches, AVDD on the right
     foreach y {21.75 34.45 40.25 52.05 71.68 88.75 95.25 107.25} {
