@@ -61,9 +61,8 @@ proc ::caps::draw {} {
         ring_top 146.245 {} {}
     }
 
-    # Metal4 buses left of the array, each 0.9 um wide, and the ground bus
+    # Metal4 buses left of the array, each 0.9 um wide
     array set bus {BOTP 4.85 TOPP 6.25 X1P 7.65 VGN 9.05 VGP 10.45 X1N 11.85 TOPN 13.25 BOTN 14.65}
-    array set reach {}
 
     # Units
     puts "int1_caps: placing units"
@@ -76,7 +75,8 @@ proc ::caps::draw {} {
     }
     select clear
 
-    # Ring and dummies: Metal5 frame, TopMetal1 straps tied to it, and the plane under the Cr rows
+    # Ring and dummies: Metal5 frame, TopMetal1 straps tied to it, and the plane under the Cr rows on its
+    # ground bus
     rect m5 [expr {$ring_x - 2.615}] 0 [expr {$ring_x + 2.615}] $height
     rect m5 [expr {$right_x - 2.615}] 0 [expr {$right_x + 2.615}] $height
     rect m5 [expr {$ring_x - 2.615}] 0 [expr {$right_x + 2.615}] 5.23
@@ -122,9 +122,8 @@ proc ::caps::draw {} {
         rect via3 [expr {$x0 - 4.1}] [expr {$track - 0.1}] [expr {$x0 - 3.9}] [expr {$track + 0.1}]
         h m3 $track $bus($top) [expr {$x0 - 4.0}]
         via $bus($top) $track 3 4
-        lappend reach($top) $track
 
-        # Bottom plate from a tab, 0.81 um clear of the MIM
+        # Bottom plate from a tab, its via 0.81 um clear of the MIM
         set track [expr {$y - 2.1}]
         rect m5 [expr {$x0 - 3.075}] [expr {$y - 2.615}] [expr {$x0 - 2.615}] [expr {$y - 1.6}]
         rect m4 [expr {$x0 - 4.15}] [expr {$track - 0.15}] [expr {$x0 - 2.775}] [expr {$track + 0.15}]
@@ -132,7 +131,6 @@ proc ::caps::draw {} {
         rect via3 [expr {$x0 - 4.1}] [expr {$track - 0.1}] [expr {$x0 - 3.9}] [expr {$track + 0.1}]
         h m3 $track $bus($bottom) [expr {$x0 - 4.0}]
         via $bus($bottom) $track 3 4
-        lappend reach($bottom) $track
 
         # The right half of a Cs row returns over the left half: its top plate on TopMetal2 to an island
         # over its bus, its bottom plate on Metal2 under the left half, far below its twin's plate, and
@@ -147,7 +145,6 @@ proc ::caps::draw {} {
             rect via5 [expr {$bus($top) - 0.31}] [expr {$y - 0.31}] [expr {$bus($top) + 0.31}] [expr {$y + 0.31}]
             rect m5 [expr {$bus($top) - 0.42}] [expr {$y - 0.42}] [expr {$bus($top) + 0.42}] [expr {$y + 0.42}]
             rect via4 [expr {$bus($top) - 0.1}] [expr {$y - 0.1}] [expr {$bus($top) + 0.1}] [expr {$y + 0.1}]
-            lappend reach($top) $y
 
             set track [expr {$y - 1.4}]
             rect via4 [expr {$x5 - 0.1}] [expr {$track - 0.1}] [expr {$x5 + 0.1}] [expr {$track + 0.1}]
@@ -156,7 +153,6 @@ proc ::caps::draw {} {
             via [expr {$x0 - 4.0}] $track 2 3
             h m3 $track $bus($bottom) [expr {$x0 - 4.0}]
             via $bus($bottom) $track 3 4
-            lappend reach($bottom) $track
         }
     }
 
@@ -200,11 +196,12 @@ proc ::caps::draw {} {
         rect via3 3.2 [expr {$line - 0.1}] 3.4 [expr {$line + 0.1}]
     }
 
-    # Buses, and pins on the left edge where the switches meet them
-    foreach net [array names bus] {
-        set ys [lsort -real $reach($net)]
-        rect m4 [expr {$bus($net) - 0.45}] [expr {[lindex $ys 0] - 0.3}] \
-            [expr {$bus($net) + 0.45}] [expr {[lindex $ys end] + 0.3}]
+    # Buses, from the lowest to the highest wire each, and pins on the left edge where the switches meet them
+    foreach {net low high} {
+        BOTP 17.625 127.735 TOPP 19.025 130.445 X1P 22.395 138.675 VGN 25.105 141.385
+        VGP 8.695 124.975 X1N 5.985 122.265 TOPN 19.635 129.835 BOTN 16.925 128.435
+    } {
+        rect m4 [expr {$bus($net) - 0.45}] [expr {$low - 0.3}] [expr {$bus($net) + 0.45}] [expr {$high + 0.3}]
     }
     foreach {net y} {
         X1P 22.995 X1N 23.595 BOTP 24.195 BOTN 25.705 BOTP 36.645 BOTP 42.115 TOPP 53.055 VGN 53.655

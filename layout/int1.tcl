@@ -45,11 +45,11 @@ proc ::int1::draw {} {
 
     # OTA outputs down to the switches' shorting band, inputs to the Cr bands either side of the centre
     set gap [expr {$ota_x + 43.9}]
-    foreach {x from to} [list \
-            $gap [expr {$ota_y + 28.7}] [expr {$base + 22.995}] \
-            [expr {$gap + 0.6}] [expr {$ota_y + 29.3}] [expr {$base + 23.595}] \
-            $gap [expr {$ota_y + 43.1}] [expr {$base + 66.22}] \
-            [expr {$gap + 0.6}] [expr {$ota_y + 42.5}] [expr {$base + 80.24}]] {
+    foreach {net x from to} [list \
+            X1P $gap [expr {$ota_y + 28.7}] [expr {$base + 22.995}] \
+            X1N [expr {$gap + 0.6}] [expr {$ota_y + 29.3}] [expr {$base + 23.595}] \
+            VGN $gap [expr {$ota_y + 43.1}] [expr {$base + 66.22}] \
+            VGP [expr {$gap + 0.6}] [expr {$ota_y + 42.5}] [expr {$base + 80.24}]] {
         h m3 $from [expr {$ota_x + 42.6}] $x
         via $x $from 3 4
         v m4 $x $from $to
@@ -59,8 +59,8 @@ proc ::int1::draw {} {
     v m4 $gap 0 [expr {$ota_y + 28.7}]
     v m4 [expr {$gap + 0.6}] 0 [expr {$ota_y + 29.3}]
 
-    # OTA to CMFB: output, bias and feedback nets across the strip between them
-    foreach {x0 x1 y} {9.06 32.65 92.5 7.33 9.33 93.3 2.23 3.4 93.9} {
+    # OTA to CMFB across the strip between them
+    foreach {net x0 x1 y} {OUTN 9.06 32.65 92.5 OUTP 7.33 9.33 93.3 VBCM 2.23 3.4 93.9} {
         set from [expr {$ota_x + $x0}]
         set to [expr {$ota_x + $x1}]
         v m4 $from [expr {$ota_y + 61.3}] $y
@@ -69,6 +69,8 @@ proc ::int1::draw {} {
         via $to $y 3 4
         v m4 $to $y [expr {$cmfb_y + 0.3}]
     }
+
+    # CMC from the OTA's left edge round to the CMFB
     set cmc_y [expr {$ota_y + 9.55}]
     h m3 $cmc_y 0.4 [expr {$ota_x + 0.3}]
     via 0.4 $cmc_y 3 4
@@ -90,7 +92,7 @@ proc ::int1::draw {} {
         v m4 [expr {$ota_x + $x}] [expr {$cmfb_y + 38.3}] $top
         pin $net m4 [expr {$ota_x + $x - 0.15}] [expr {$top - 0.6}] [expr {$ota_x + $x + 0.15}] $top
     }
-    foreach {x bus y} {1.0 1.65 146.0 2.2 2.25 146.6 2.8 3.45 147.2} {
+    foreach {net x bus y} {P1 1.0 1.65 146.0 P2 2.2 2.25 146.6 VCM 2.8 3.45 147.2} {
         set from [expr {$ota_x + $x}]
         v m4 $from [expr {$cmfb_y + 38.3}] $y
         via $from $y 3 4

@@ -70,6 +70,8 @@ proc ::ota::draw {} {
     h m3 $g1(NCX) [at mnl5 0] [mid mnl5 0]
 
     # Row 2: the NMOS cascodes ABBA between their boosters, bias legs and the power-down clamps
+    # The boosters' outputs NGP and NGN are kept short, because a few femtofarads there cost nanoseconds of
+    # settling: their clamps join them at the bottom of the boosters, and Metal4 leaves from the top.
     mos mnl2c sg13_lv_nmos 12 0.6 1 1.1 $y2
     mos mnbp sg13_lv_nmos 8 0.5 1 4.4 $y2
     mos mncp_a sg13_lv_nmos 12 0.6 1 6.2 $y2

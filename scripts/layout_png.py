@@ -63,6 +63,9 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-color", "#000000")
+
+    # Leave out the pin names, which crowd each other along the edges
+    view.set_config("text-visible", "false")
     index = view.load_layout(gds, False)
     layout = view.cellview(index).layout()
     tops = layout.top_cells()
