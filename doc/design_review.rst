@@ -162,9 +162,12 @@ R15 to R21 from a review of the release as a design review would read it.
        run, and Cs1P and Cs1N sat 2 and 9 rows from the array's centre.
      - medium
      - The layout scripts place each device at a named position and draw each net, with the input quad,
-       the interdigitated pairs and the common-centroid array written out. Each schematic device is one
-       kit device with its fingers unless a matching pattern splits it, and every P capacitor has its N twin
-       at the same distance from the centre.
+       the interdigitated pairs and the common-centroid array written out, in 1,266 lines against 1,990.
+       Each schematic device is one kit device with its fingers unless a matching pattern splits it, and
+       every P capacitor has its N twin at the same distance from the centre. Magic still writes one device
+       a finger, so the extracted block holds 155 transistors against 116 in its schematic, and a clock of
+       the whole modulator costs 1.25 times the schematic's rather than 1.87 times. The OTA shrank from
+       99 x 113 um to 43 x 62 um and the block from 35,796 to 23,891 um2.
      - DRC, LVS, extraction, the settle row and the layout fault in ``signoff/int1.toml``. Seconds per
        clock in runs/seconds_per_clock.txt.
    * - R17

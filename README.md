@@ -149,22 +149,20 @@ finds.
 ![INT1 layout](doc/int1_layout.png)
 
 INT1 is drawn by Magic Tcl scripts in `layout/` with the kit's device generators, one script a block:
-`ota.tcl`, `cmfb.tcl`, `caps.tcl` and `switches.tcl`, with shared helpers in `draw.tcl`, joined and wired
-by `int1.tcl` (`make layout`). The block is 229.0 x 156.3 um, and signoff's extraction finds 2.26 pF of
-wiring capacitance in it.
+`ota.tcl`, `cmfb.tcl`, `caps.tcl` and `switches.tcl`, with small shared helpers (a device call, a via stack,
+a labelled pin) in `draw.tcl`, joined and wired by `int1.tcl` (`make layout`). Every device is placed at a
+named position and every net's wires are drawn one by one, with the matching patterns written out. The
+block is 158.3 x 151.0 um (23,891 um2).
 
 | part | arrangement |
 |---|---|
-| OTA | Rows of kit transistors, each with its guard ring. The input pair is a common-centroid quad (ABBA over BAAB) with a dummy at each end of both rows, in one n-well tied to the tail. The current sources and cascodes are interdigitated pairwise, and the bias mirror is one interdigitated row with dummies at its ends |
-| CMFB | 24 MIM units in six columns (CCP, CCN, CSP, CSN, CCN, CCP) with its eight switches beside them |
-| capacitor array | Ci1, Cs1 and Cr from one 25 fF cap_cmim unit (4.03 x 4.03 um at a 5.47 um pitch), 202 units in rows of ten mirrored about the centre, so every capacitor's centroid is at the centre, with 38 dummy units inside and a ring of 72 around it, all tied to AVSS. Cr's two units sit beside the centre, surrounded by dummies over a grounded Metal5 plane |
-| switches | Beside the array, with the summing-node and Cr switches on the array's side and the phase lines on the far side |
+| OTA | Four rows of kit transistors, 43 x 62 um, with the input pair in its own n-well beside them. The input pair is an ABBA over BAAB quad with a dummy at each end of both rows. The current sources and both cascode rows are interdigitated ABBA with their drains in line, and the bias mirror is one interdigitated device. Every other schematic device is one kit device with its fingers |
+| CMFB | Six MIM columns mirrored about the centre (CCP CCN CSP, CSN CCP CCN) with its eight transmission gates beside them |
+| capacitor array | Ci1, Cs1 and Cr from one 25 fF cap_cmim unit at a 5.47 um pitch. Every P capacitor and its N twin sit at the same distance from the centre, and every capacitor's centroid is at the centre: Ci1P takes rows 1, 2, 9 and 10 above the centre and rows 4 to 7 below it, Ci1N the mirror rows, and the Cs1 rows at distances 3 and 8 are split at the centre column between P and N. Dummies inside and a ring around the array are tied to AVSS. Cr's two units sit beside the centre, each top plate leaving in its own channel over grounded metal |
+| switches | Beside the array, P and N halves from one table of positions, with the summing-node and Cr switches on the array's side, the DAC drive and the middle-level gate below |
 
-Top plates run on TopMetal1 and bottom plates on Metal5 and Metal4. Each Cr top plate leaves the array in
-its own channel over grounded metal, and the top-level route checks that no bottom-plate route crosses a Cr
-top plate. In the extracted netlist each Cr top plate couples at most 4.5 aF to any other bottom plate
-(about 14 aF in all, 0.06% of Cr). The summing nodes cross the switch cell's phase lines once, at right
-angles, for 0.02 to 0.16 fF to each line.
+Top plates run on TopMetal1 and TopMetal2 and bottom plates on Metal5, Metal4 and Metal2. In the extracted
+netlist each Cr top plate couples at most 4.46 aF to any other bottom plate.
 
 The drawn block has one ground, AVSS, because its substrate joins every ground: its standard cells return to
 AVSS. Its LVS compares devices alone, since the cells that it shares with the schematic blocks (ota, cmfb,
@@ -173,11 +171,11 @@ one Ci1 unit's top plate off its strap, and LVS catches it.
 
 ## Simulation speed
 
-A 22-clock run of the whole modulator at tt in fast mode takes 1.78 s of analysis time a clock on one core
-with INT1 as a schematic and 3.33 s with INT1 extracted (`make seconds`, recorded in
-`runs/seconds_per_clock.txt`). The extracted INT1 holds every finger group and capacitor unit as its own
-device (396 transistors and 336 capacitor units, against about 100 transistor and 10 capacitor instances in
-the schematic), which is where the time goes. The whole-modulator decks relax reltol to 1e-3 and cap the
+A 22-clock run of the whole modulator at tt in fast mode took 2.75 s of analysis time a clock on one core
+with INT1 as a schematic and 3.45 s with INT1 extracted (`make seconds`, recorded in
+`runs/seconds_per_clock.txt`, on a machine of this project's kind with 8 cores and a load of 5 to 6 from
+other runs, so the ratio of 1.25 is the firmer figure). The extracted INT1 holds 155 transistors, one for
+each finger, against 116 in its schematic, and its 336 capacitor units each as a device. The whole-modulator decks relax reltol to 1e-3 and cap the
 step at 5 ns (a 25th of a fast clock), so that no clock edge is crossed in one coarse step. The logic runs
 in Icarus through d_cosim and costs little itself, but ngspice tightens its step control for the whole
 circuit once an XSPICE device is present, so the decks that hold the logic keep trtol at 7 (`set
