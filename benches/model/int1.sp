@@ -134,6 +134,9 @@ alter vp2 dc=0
 alter vp2b dc=$&supply
 alter vp2d dc=0
 alter vp2db dc=$&supply
+* The drawn amplifier's tail finds no sampling-phase operating point at the slow corner without a shunt
+* on every node. 1 TOhm adds no noise that the band can see.
+option rshunt=1e12
 noise v(charge) vinp dec 10 1k 100G 1
 setplot previous
 write noise_sampling.raw
