@@ -118,8 +118,8 @@ the sampled charge settle to 0.1% within the 60 ns high half of the clock in fas
 ### Reference
 
 While CLK is low the bottom plates of Cs1 go to VREFP and VREFN. Each line then supplies at most
-Cs1 (VREFP - VREFN) = 0.3 pC in one clock, and must settle within the DAC's window (59.2 ns at the slow
-corner in fast mode, from the settle bench). The benches give each line 20 Ohm of source resistance and
+Cs1 (VREFP - VREFN) = 0.3 pC in one clock, and must settle within the DAC's window (59.4 ns at the slow
+corner in fast mode, from the settle bench in the CI run of commit 4ee7163). The benches give each line 20 Ohm of source resistance and
 10 pF of decoupling, which settles each step in well under a nanosecond. A buffer with less decoupling
 must settle the same step to 0.1% (0.6 mV) within that window. The mean reference current at +0.3 FS is
 given under Performance.
@@ -127,9 +127,9 @@ given under Performance.
 ### Clock
 
 Every bench drives CLK with a 50% duty cycle and 100 ps edges through 50 Ohm. The first integrator settles
-in the low half and the second in the high half, and the settling times leave about 14 ns of each window at
-the slow corner in fast mode (44.8 ns of 59.2 ns for the first, extracted, and 42.9 ns of 59.6 ns for the
-second, schematic, from the settle and settle2 benches). Keep the duty cycle within 40% to 60% in both
+in the low half and the second in the high half, and the settling times leave 17 ns of each window at the
+slow corner in fast mode (40.95 ns of 59.4 ns for the first, extracted, and 42.89 ns of 59.6 ns for the
+second, schematic, from the settle and settle2 benches in the CI run of commit 4ee7163). Keep the duty cycle within 40% to 60% in both
 speeds, since the bias current and so the settling scale with the clock. Slower edges than 100 ps delay every
 phase alike and were not simulated.
 
@@ -144,28 +144,35 @@ flat band.
 ## Performance
 
 The rows of the specification and their figures from the last sign-off run (`bash .ci/run` on a clean
-clone of commit adf4524) are in
-[results.md](results.md), with the run that made each figure and whether it comes from the model, the
-schematic or the extracted layout of the first integrator (INT1). The main figures are summarised here.
+clone of commit 4ee7163, with the model's figures at the slow corner from the model bench rerun after the
+fix of its sampling-phase operating point) are in [results.md](results.md) and the README, with the run
+that made each figure and whether it comes from the model, the schematic or the extracted layout of the
+first integrator (INT1). The main figures are summarised here.
 
 | figure | value | from |
 |---|---|---|
-| DC conversion error, +0.3 FS, 256-clock triangular-weighted mean, through the logic | 0.00034 FS (tt, both speeds) | transistors, extracted INT1 |
+| DC conversion error, +0.3 FS, 256-clock triangular-weighted mean, through the logic | 0.0023 FS (tt, both speeds), 0.0028 FS (fast corner) | transistors, extracted INT1 |
 | SQNR of the ideal loop, -6 dBFS near fBW/5 | 58.66 dB (58.29 and 58.44 dB at the resonator tolerance's ends) | model, ideal loop |
-| SNDR with the circuits' parameters, -6 dBFS near fBW/5, worst corner and coefficient end | 58.17 dB fast, 58.15 dB slow (fast corner, coef_scale 0.75) | model, parameters from extracted INT1 and schematics |
-| Thermal noise, SNR at -6 dBFS | 73.9 dB at the fast corner, 74.9 dB at tt | model parameters, an estimate from .noise |
-| Supply power converting, tt | 0.516 mW fast, 0.098 mW slow | transistors, extracted INT1 |
-| Reference current, tt, +0.3 FS | 1.36 uA out of VREFP and 1.30 uA into VREFN (fast), 0.169 and 0.162 uA (slow) | transistors, extracted INT1 |
+| SNDR with the circuits' parameters, -6 dBFS near fBW/5, worst corner and coefficient end | 58.13 dB fast, 58.10 dB slow (fast corner, coef_scale 0.75) | model, parameters from extracted INT1 and schematics |
+| Thermal noise, SNR at -6 dBFS | 73.8 dB at the fast corner, 75.1 dB at tt | model parameters, an estimate from .noise |
+| Supply power converting, tt | 0.614 mW fast (0.515 mW analog, 0.099 mW logic), 0.110 mW slow (0.097 and 0.013 mW) | transistors, extracted INT1; routed logic, gate-level |
+| Reference current, tt, +0.3 FS | 1.55 uA out of VREFP and 1.48 uA into VREFN (fast), 0.194 and 0.185 uA (slow) | transistors, extracted INT1 |
 | Wake-up, EN to bias within 2% and common modes within 20 mV | 1.59 us in fast mode (tt), 11.75 us in slow mode (fast corner) | transistors, extracted INT1 |
-| Model against transistors, +0.3 FS, 256-clock mean | 0.00036 FS apart at tt | model and transistors |
+| Model against transistors, +0.3 FS, 256-clock mean | 0.0016 FS apart at tt | model and transistors |
 | Power-down current, AVDD, clock low | 0.014 uA at tt | transistors, extracted INT1 |
-| Input-referred offset of INT1, untrimmed | sigma 1.94 mV (10 mismatch samples, tt) | transistors, extracted INT1 |
-| INT1 area | 229.0 x 156.3 um (35,796 um2) | layout |
-| Logic | 1,450 cells, 18,492 um2 of cell area, setup slack 8.62 ns, hold slack 0.121 ns (slow and fast corners, 5% derate) | OpenROAD flow |
+| Input-referred offset of INT1, untrimmed | sigma 1.91 mV (10 mismatch samples, tt) | transistors, extracted INT1 |
+| INT1 settling, 0.1% of a 1 FS step | 40.95 ns at the slow corner in a 59.4 ns window | extracted INT1 |
+| INT2 settling, 0.1% of its largest step in the loop | 42.89 ns at the slow corner in a 59.6 ns window | schematic |
+| INT1 area | 158.3 x 151.0 um (23,891 um2) | layout |
+| Logic | 1,412 cells, 18,668 um2 of cell area, setup slack 8.60 ns, hold slack 0.122 ns (slow and fast corners, 5% derate) | OpenROAD flow |
+
+The logic's power comes from a gate-level simulation of the routed netlist converting a -6 dBFS bitstream
+of the mode for 2048 clocks, read into OpenSTA with the routed parasitics at the typical Liberty. Its comb
+and wake counter are clock-gated, which took it from 0.139 to 0.099 mW in fast mode at tt.
 
 The single-bit second-order loop reaches 58.3 to 58.7 dB with ideal circuits, short of the specification's
 60 dB. That limit is set by the loop's order, its single-bit quantizer and OSR 32, not by the circuits, which
-cost the model 0.05 to 0.19 dB, within the architecture's 0.3 dB budget. Three attempts with the freedom
+cost the model 0.08 to 0.18 dB, within the architecture's 0.3 dB budget. Three attempts with the freedom
 that the specification leaves (the notch within its tolerance, the input frequency, the adder's
 coefficients) reached at best 58.74 dB (runs/sndr_attempt_*.txt). A multi-bit quantizer is the way past it.
 
@@ -212,4 +219,4 @@ below. INT1 uses it at full size (s = 4) and INT2 at a quarter.
 
 ![INT1 layout](int1_layout.png)
 
-The first integrator's layout, 229.0 x 156.3 um.
+The first integrator's layout, 158.3 x 151.0 um.
