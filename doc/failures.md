@@ -134,3 +134,17 @@ The figures in this section come from the biasdc and startup benches at tt unles
   only the charge that Cs1 and Cr hand over when their top-plate switches open, so the noise is now
   integrated at those plates in each phase and referred to the input, and INT1's output noise is counted at
   INT2's input instead.
+- **With the redrawn INT1 extracted, the model's INT1 deck found no sampling-phase operating point at the
+  slow corner.** Gmin and source stepping and the transient fallback all failed, with ngspice naming the
+  amplifier's tail node, so the model and dc benches there gave no parameters. The schematic and the earlier
+  layout had converged. The deck now sets rshunt to 1 TOhm before that analysis, which converges and adds no
+  noise in the band.
+- **The first power bench stopped in the gate-level build.** The routed netlist needs the kit's UDP file
+  beside its cell models, and it was left out. It is now on the iverilog line.
+- **The characterisation decks split from the OTA step deck stopped with 'TSTOP is invalid'.** Braces are
+  not evaluated on a tran line inside a control block. Each deck now has its .tran line outside it.
+- **The redrawn INT1 first settled slower than its schematic at the slow corner.** A few femtofarads on
+  the gain-boost nodes cost about 3.5 ns and the Cs1 bottom plates about 2.5 ns. Both routes were shortened,
+  and the block settles in 40.95 ns against 36.75 ns for the schematic.
+- **The clamp-polarity fault no longer applied after the bias sheet was redrawn.** A patch is tied to the
+  lines it edits. It was regenerated on the new sheet, and startup still catches it.
