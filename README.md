@@ -12,7 +12,10 @@ This release holds the whole modulator on transistors with its first integrator 
 matched and simulated after extraction wherever a bench holds it; the logic (reset, speed latch, wake
 counter, bit register and decimator) in SystemVerilog, routed by the kit's stock OpenROAD flow and joined to
 every whole-modulator run through d_cosim; and a real-number model whose parameters come from block
-simulations at each corner. [doc/datasheet.md](doc/datasheet.md) is the user guide.
+simulations at each corner. The leaf cells are drawn in xschem as the circuits they are, and the supply
+power figures include the routed logic's power from a gate-level run. The first integrator also has a middle
+DAC level (port BZ), held off in the single-bit loop, for a three-level mode. [doc/datasheet.md](doc/datasheet.md)
+is the user guide.
 
 ```
 INP/INN ---+--> [Cs1 + DAC] --> INT1 --x1--> [Cs2] --> INT2 --x2--+
