@@ -7,7 +7,7 @@ SIM := signoff sim $(CONFIG)
 CORES ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists int1-schematic convert crossed test check signoff pending sweeps ron decision seconds clean
+.PHONY: all netlists int1-schematic convert crossed leakage test check signoff pending sweeps ron decision seconds clean
 
 all: netlists int1-schematic cosim model
 
@@ -71,6 +71,11 @@ results:
 crossed: netlists
 	@mkdir -p build/signoff
 	scripts/record_config.sh corners/crossed.toml runs/crossed.txt $(CORES)
+
+# power-down leakage at every crossing of supply, temperature and process, outside CI
+leakage: netlists int1-schematic layout cosim
+	@mkdir -p build/signoff
+	scripts/record_config.sh corners/leakage.toml runs/leakage.txt $(CORES)
 
 # characterisation sweeps at the slow corner, recorded under runs/
 sweeps: ron decision

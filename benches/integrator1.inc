@@ -29,7 +29,7 @@ vx2n x2ns 0 {vcm - vx2/2}
 rx2n x2ns x2n 100
 
 xbias avdd 0 en slowq ib1 ib2 vcmi vcmc bias
-xclk dvdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkc clkgen
+xclk dvdd 0 clk en p1 p1b p1d p1db p2 p2b p2d p2db clkc clkgen
 xint1 avdd 0 dvdd inp inn vrefp vrefn vcmi vcm bs bsb bz x2p x2n
 + p1 p1b p1d p1db p2 p2b p2d p2db run en ib1 x1p x1n int1
 

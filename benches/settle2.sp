@@ -33,7 +33,7 @@ vx1n x1ns 0 pwl(0 {vcm} {tx1} {vcm} {tx1 + 100p} {vcm - vstep/2})
 rx1n x1ns x1n 100
 
 xbias avdd 0 en slowq ib1 ib2 vcmi vcmc bias
-xclk dvdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkc clkgen
+xclk dvdd 0 clk en p1 p1b p1d p1db p2 p2b p2d p2db clkc clkgen
 xint2 avdd 0 dvdd 0 x1p x1n vcmi vcm p1 p1b p1d p1db p2 p2b p2d p2db run en ib2 x2p x2n int2
 
 * next-stage load: the resonator and the adder's x2 branch

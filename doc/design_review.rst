@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had no part in it. Each finding below was worked
 as a concrete failing case. The table gives the fix and the test or run that covers it now. Findings R9
 and R10 came from a second reading of the plan, R11 to R14 from a review of the first cut as built, and
-R15 to R21 from a review of the release as a design review would read it.
+R15 to R21 from a review of the release as a design review would read it. R24 came from power-down at
+the crossings of supply and temperature.
 
 .. list-table::
    :header-rows: 1
@@ -211,3 +212,9 @@ R15 to R21 from a review of the release as a design review would read it.
      - No command of the project holds a time limit. Work is bounded by clocks and samples, and signoff's
        minutes leave room for a machine three times slower than the one that measured the run.
      - A clean clone's CI run, whose time stands in the README.
+   * - R24
+     - With CLK held low in power-down the StrongARM kept evaluating, so a latch input drifted to mid-supply
+       and DVDD drew 15 uA cold.
+     - high
+     - EN holds the StrongARM in reset.
+     - pd_dvdd, pd_dvdd_powerup, ``make leakage``.

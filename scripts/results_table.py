@@ -15,7 +15,8 @@ EXTRACTED = "transistors, extracted INT1 with the other blocks as schematics"
 SOURCE = {
     "convert": EXTRACTED, "convert_corners": EXTRACTED, "settle": EXTRACTED, "power_fast": EXTRACTED,
     "power_slow": EXTRACTED, "wake_fast": EXTRACTED, "wake_slow": EXTRACTED, "pd_current": EXTRACTED,
-    "pd_current_hot": EXTRACTED, "resonator": EXTRACTED, "offset": EXTRACTED,
+    "pd_current_hot": EXTRACTED, "pd_dvdd": EXTRACTED, "pd_dvdd_powerup": EXTRACTED,
+    "pd_avdd_powerup": EXTRACTED, "resonator": EXTRACTED, "offset": EXTRACTED,
     "pm_int1": "schematic", "pm_int1_cm": "schematic", "pm_int2": "schematic", "pm_int2_cm": "schematic",
     "startup": "schematic", "settle2": "schematic", "dac_middle": EXTRACTED,
     "sndr_fast": "model, parameters from extracted INT1 and schematics",

@@ -14,7 +14,7 @@ vib1 IB1 IB1A 0
 vib2 IB2 IB2A 0
 
 * phases
-xclk DVDD DVSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB CLKC clkgen
+xclk DVDD DVSS CLK EN P1 P1B P1D P1DB P2 P2B P2D P2DB CLKC clkgen
 
 * loop filter; the middle DAC level is held off in the single-bit loop
 xint1 AVDD AVSS DVDD INP INN VREFP VREFN VCMI VCM BS BSB DVSS X2P X2N

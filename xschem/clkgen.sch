@@ -8,6 +8,7 @@ T {clkgen} -300 -300 0 0 0.5 0.5 {}
 C {iopin.sym} -220 -200 0 1 {name=p1 lab=DVDD}
 C {iopin.sym} -220 -170 0 1 {name=p2 lab=DVSS}
 C {ipin.sym} 20 360 0 0 {name=p3 lab=CLK}
+C {ipin.sym} 20 -320 0 0 {name=p13 lab=EN}
 C {opin.sym} 1200 -200 0 0 {name=p4 lab=P1}
 C {opin.sym} 1200 -120 0 0 {name=p5 lab=P1B}
 C {opin.sym} 1200 -40 0 0 {name=p6 lab=P1D}
@@ -18,7 +19,7 @@ C {opin.sym} 1200 760 0 0 {name=p10 lab=P2D}
 C {opin.sym} 1200 680 0 0 {name=p11 lab=P2DB}
 C {opin.sym} 1200 -280 0 0 {name=p12 lab=CLKC}
 T {digital cells on DVDD and DVSS} -200 -210 0 0 0.2 0.2 {}
-T {inverted clock for the p2 side, comparator clock} -300 390 0 0 0.2 0.2 {}
+T {inverted clock for the p2 side} -300 390 0 0 0.2 0.2 {}
 N 20 360 60 360 {}
 N 60 -280 60 100 {}
 N 60 100 60 360 {}
@@ -28,10 +29,15 @@ N 60 620 80 620 {}
 N 160 620 180 620 {}
 N 180 620 240 620 {}
 T {drives one gate input} 0 660 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 120 -280 0 0 {name=xclkc VDD=DVDD VSS=DVSS prefix=sg13g2_ }
-N 60 -280 80 -280 {}
-N 160 -280 1200 -280 {}
-T {drives the comparator tail and precharge gates} 180 -320 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2b_2.sym} 160 -300 2 1 {name=xclkc VDD=DVDD VSS=DVSS prefix=sg13g2_ }
+N 60 -280 100 -280 {}
+N 20 -320 100 -320 {}
+N 220 -300 240 -300 {}
+N 240 -300 240 -280 {}
+N 240 -280 1200 -280 {}
+T {x2 for the comparator tail and precharge.
+Held low while EN is low, which keeps the
+StrongARM in reset and its outputs at AVDD} 260 -272 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 180 670 0 0 {name=cw0 model=cparasitic C=2f spiceprefix=X}
 N 180 620 180 640 {}
 C {lab_pin.sym} 180 700 0 1 {name=l1 lab=DVSS}

@@ -14,6 +14,8 @@ B 5 -82.5 17.5 -77.5 22.5 {name=DVSS dir=inout}
 L 4 -80 20 -60 20 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=CLK dir=in}
 L 4 -80 40 -60 40 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=EN dir=in}
+L 4 -80 60 -60 60 {}
 B 5 77.5 57.5 82.5 62.5 {name=P1 dir=out}
 L 4 60 60 80 60 {}
 B 5 77.5 77.5 82.5 82.5 {name=P1B dir=out}
@@ -35,6 +37,7 @@ L 4 60 220 80 220 {}
 T {DVDD} -55 -6 0 0 0.15 0.15 {}
 T {DVSS} -55 14 0 0 0.15 0.15 {}
 T {CLK} -55 34 0 0 0.15 0.15 {}
+T {EN} -55 54 0 0 0.15 0.15 {}
 T {P1} 55 54 0 1 0.15 0.15 {}
 T {P1B} 55 74 0 1 0.15 0.15 {}
 T {P1D} 55 94 0 1 0.15 0.15 {}

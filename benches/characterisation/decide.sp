@@ -49,7 +49,7 @@ rx1n x1ns x1n 200
 rx2p x2ps x2p 200
 rx2n x2ns x2n 200
 
-xclk dvdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkc clkgen
+xclk dvdd 0 clk dvdd p1 p1b p1d p1db p2 p2b p2d p2db clkc clkgen
 xq avdd 0 dvdd 0 inp inn x1p x1n x2p x2n vcm vcmc p1 p1b p1d p1db p2 p2b p2d p2db clkc bs bsb quantizer
 
 * Phase lines carry other blocks' switches too

@@ -5,7 +5,7 @@ vdd dvdd 0 {vdd}
 vclk clksrc 0 pulse(0 {vdd} 20n 100p 100p 62.4n 125n)
 rclk clksrc clk 50
 
-xclk dvdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkc clkgen
+xclk dvdd 0 clk dvdd p1 p1b p1d p1db p2 p2b p2d p2db clkc clkgen
 
 * Switch gate loads
 cp1 p1 0 200f

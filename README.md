@@ -27,7 +27,7 @@ INP/INN ---+--> [Cs1 + DAC] --> INT1 --x1--> [Cs2] --> INT2 --x2--+
                                       |
 CLK, EN, SLOW ---> logic: reset synchroniser, SLOW latch, wake counter, bit register,
                    sinc3/32 ---> DATA[16:0], VALID, STROBE; RUN, SLOWQ ---> integrators, bias
-CLK -------------> clkgen: non-overlapping p1, p1d, p2, p2d and the comparator clock
+CLK, EN ---------> clkgen: non-overlapping p1, p1d, p2, p2d and the comparator clock
 EN, SLOWQ -------> bias: beta multiplier with start-up and power-down, VCMI, VCMC, OTA bias currents
 ```
 
@@ -93,7 +93,7 @@ Other targets:
 | `make sndr-attempts` | The three recorded attempts at the 60 dB rows, under `runs/` |
 | `make spectrum` | The transistor-level spectrum of the whole modulator at tt in fast mode (2048 clocks, about two hours on one core) and the model's on the same stimulus, recorded under `runs/` |
 | `make plots` | The datasheet's plots from the model and the recorded runs |
-| `make crossed`, `make sweeps`, `make seconds` | The crossed corners, the switch and comparator sweeps at the slow corner, and seconds per clock, each recorded under `runs/` |
+| `make crossed`, `make leakage`, `make sweeps`, `make seconds` | The crossed corners, power-down current at every crossing of supply, temperature and process, the switch and comparator sweeps at the slow corner, and seconds per clock, each recorded under `runs/` |
 | `make schematic-match`, `make schematic-png` | Each leaf cell's netlist compared by netgen with the cell at an earlier revision (`REV`), recorded under `runs/`, and the OTA's schematic as a picture in `doc/` |
 | `make results` | The results table in `doc/results.md` from signoff's reports of a whole run |
 
@@ -142,7 +142,7 @@ so both its differential and its common-mode charge start from a known state at 
 | CMFB | `xschem/cmfb.sch` | Switched-capacitor, Cs/Cc = 1/2 |
 | switches | `xschem/tgate.sch` | Transmission gates, 20 um for the input switch (7 kOhm at the slow corner) |
 | comparator | `xschem/comparator.sch` | StrongARM with an NMOS pair at 0.9 V and a NOR latch |
-| clock generator | `xschem/clkgen.sch` | Cross-coupled NAND gates from the kit's cells, gaps of 0.56 ns (fast) to 1.6 ns (slow) |
+| clock generator | `xschem/clkgen.sch` | Cross-coupled NAND gates from the kit's cells, gaps of 0.56 ns (fast) to 1.6 ns (slow), and a comparator clock held low while EN is low, which keeps the StrongARM in reset |
 | integrators | `spice/int1.spice`, `spice/int2.spice` | Cs1 = 20, Ci1 = 80, Cr = 1 units of 25 fF; Cs2 = 4, Ci2 = 16 units |
 | quantizer | `spice/quantizer.spice` | Adder of 12.5, 50 and 200 fF reset to VCMC in p2, and the comparator |
 | modulator | `spice/pecan_notch.spice` | The top level |

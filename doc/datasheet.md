@@ -72,8 +72,12 @@ frequency, then raise EN. While EN is low the logic passes SLOW straight to the 
 EN's rise holds it from then on, so the bias starts in the new speed at EN's rise and a change of SLOW while
 EN is high does nothing until the next wake-up. SLOW must be settled before EN rises.
 
-To power down, drop EN and hold CLK low. The analog supply then draws leakage only (0.014 uA at tt, 0.41 uA
-hot), and the logic holds its reset state.
+To power down, drop EN and hold CLK low. While EN is low the clock generator holds the comparator in its
+reset phase, so every node that a gate reads stays driven and both supplies of the analog top draw leakage
+only. After 100 ms asleep it draws 0.012 uA from AVDD and 0.0065 uA from DVDD at tt, and 0.39 uA and
+0.24 uA at the fast corner (hot), whether it entered power-down from converting or was powered up with EN
+low (`signoff sim signoff/pecan_notch.toml pd pd_powerup --corner tt,fast`, transistors with INT1
+extracted). The logic holds its reset state.
 
 In a clock the first integrator samples the input on Cs1 while CLK is high, and the comparator decides at the
 fall of CLK. While CLK is low the bottom plates of Cs1 go to VREFP or VREFN by the decision. The reference
@@ -159,7 +163,7 @@ first integrator (INT1). The main figures are summarised here.
 | Reference current, tt, +0.3 FS | 1.55 uA out of VREFP and 1.48 uA into VREFN (fast), 0.194 and 0.185 uA (slow) | transistors, extracted INT1 |
 | Wake-up, EN to bias within 2% and common modes within 20 mV | 1.59 us in fast mode (tt), 11.75 us in slow mode (fast corner) | transistors, extracted INT1 |
 | Model against transistors, +0.3 FS, 256-clock mean | 0.0016 FS apart at tt | model and transistors |
-| Power-down current, AVDD, clock low | 0.014 uA at tt | transistors, extracted INT1 |
+| Power-down current, clock low, 100 ms asleep | AVDD 0.012 uA and DVDD 0.0065 uA at tt, 0.39 and 0.24 uA at the fast corner | transistors, extracted INT1 |
 | Input-referred offset of INT1, untrimmed | sigma 1.91 mV (10 mismatch samples, tt) | transistors, extracted INT1 |
 | INT1 settling, 0.1% of a 1 FS step | 40.95 ns at the slow corner in a 59.4 ns window | extracted INT1 |
 | INT2 settling, 0.1% of its largest step in the loop | 42.89 ns at the slow corner in a 59.6 ns window | schematic |

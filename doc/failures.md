@@ -40,9 +40,17 @@ The figures in this section come from the biasdc and startup benches at tt unles
   such a step. Every whole-modulator deck now caps the step at 5 ns (a 25th of a fast clock), and the dc
   measurement fails when a step across a clock edge is longer than the 100 ps edge or when BS moves within
   2 ns of the rising edge that registers it. No clock phase was added.
-- **Power-down current of 47 uA from DVDD.** The first power-down bench held the clock low from the start.
-  ngspice's operating point left the comparator's latch metastable at mid-supply, and the DAC gates drew
-  crowbar current. The bench now converts for twelve clocks before it powers down, as the product does.
+- **DVDD drew up to 15 uA in power-down (pd and pd_powerup benches, `make leakage`).** With EN low and CLK
+  held low the comparator clock was high, so the StrongARM stayed in its evaluation phase with its reset
+  devices and its input pair off. The output that the last decision left low was held by leakage alone. Over
+  tens of milliseconds it drifted to about 0.56 V and turned on the DVDD inverter that reads it. After
+  100 ms asleep DVDD drew 1.31 uA at the fast corner, 15.1 uA at ff, 1.32 V, -40 C and 4.0 uA at tt,
+  1.32 V, -40 C, while AVDD was unchanged. The first power-down bench had shown this node as 47 uA from DVDD
+  with the clock low from the start. That bench was then changed to convert first and to read AVDD 3 us
+  after EN fell, before the node had moved, and the circuit was left as it was. The comparator clock now
+  comes from a NOR cell that holds it low while EN is low, so the StrongARM rests in reset with both outputs
+  at AVDD. DVDD then draws 0.24 uA at the fast corner and 0.012 uA at ff, 1.32 V, -40 C, and the pd benches
+  read both supplies after 100 ms asleep, from a latched decision and from a power-up with EN low.
 - **INT1 settled in 55.5 ns at the slow corner, over the 55 ns row (settle bench, slow).** The beta multiplier gives 48% of its
   typical current at the slow corner, so the first OTA had 20 uA of slew per side there. The IB1 legs were
   widened by half, which gives about 30 uA per side at the slow corner and 38 ns.
@@ -139,6 +147,9 @@ The figures in this section come from the biasdc and startup benches at tt unles
   amplifier's tail node, so the model and dc benches there gave no parameters. The schematic and the earlier
   layout had converged. The deck now sets rshunt to 1 TOhm before that analysis, which converges and adds no
   noise in the band.
+- **The power-up bench stopped with 'timestep too small' at VREFP at the slow corner.** Its supplies ramp
+  over 10 us while the reference is already up, and with steps of up to 100 us allowed across the ramp
+  ngspice found no solution with the supply near 0.3 V. Breakpoints every 0.5 us through the ramp cured it.
 - **The first power bench stopped in the gate-level build.** The routed netlist needs the kit's UDP file
   beside its cell models, and it was left out. It is now on the iverilog line.
 - **The characterisation decks split from the OTA step deck stopped with 'TSTOP is invalid'.** Braces are
