@@ -116,8 +116,11 @@ resistor to the reference level this is 1/(fs Cs1) on each input.
 | slow | 1 MHz | 2 MOhm |
 
 The benches drive each input through 100 Ohm with 1 pF to ground. By calculation from Cs1 and the input
-switch's 7 kOhm at the slow corner (runs/ron_slow.txt), a source resistance up to about 10 kOhm still lets
-the sampled charge settle to 0.1% within the 60 ns high half of the clock in fast mode.
+switch's 7 kOhm at the slow corner (runs/ron_slow.txt), a source resistance up to about 10 kOhm with no
+capacitance at the pin still lets the sampled charge settle to 0.1% within the 60 ns high half of the clock
+in fast mode. With capacitance at the pin that no longer holds. The pin capacitance shares charge with Cs1
+at every sample and must then recharge through the source resistance within the same half clock, so such
+a source needs a much lower resistance, like the benches' 100 Ohm with 1 pF.
 
 ### Reference
 
