@@ -38,39 +38,35 @@ EN, SLOWQ -------> bias: beta multiplier with start-up and power-down, VCMI, VCM
 CI run, with the worst figure of each row, where it occurred, its margin and whether it comes from the
 model, the schematic or the extracted layout of the first integrator (INT1), is in
 [doc/results.md](doc/results.md). The main figures come from `bash .ci/run` on a clean clone of commit
-4ee7163, which took 61 minutes on 8 cores, over the 40-minute aim. In that run the configuration of INT1
-(kind analog) gave SIGNOFF PASS. The models configuration gave SIGNOFF FAIL for one cause: at the slow
-corner the model's INT1 deck found no operating point for its sampling phase with the redrawn layout, so
-the model and dc benches there gave no figure, and the adder fault could not be judged. The commit after
-it shunts every node of that deck with 1 TOhm. The model bench at the slow corner then gave the figures
-marked (fix run) below (`signoff sim signoff/pecan_notch.toml model --corner slow`), and the dc bench at
-the slow corner, rerun in the same way, converted with an error of 0.0023 FS and derived its parameters. With that fix the configuration is expected to end SIGNOFF OPEN,
-with only the two 60 dB SNDR rows unmet: the ideal single-bit loop reaches 58.3 to 58.7 dB at -6 dBFS near
-fBW/5, and the circuits cost it 0.08 to 0.18 dB.
+f426ef1, which took 37 minutes on 8 cores. In that run the configuration of INT1 (kind analog) gave
+SIGNOFF PASS, and the models configuration gave SIGNOFF OPEN: every row was met at every corner except the
+two 60 dB SNDR rows, which stay on the pending list as out of reach. The ideal single-bit loop reaches 58.3
+to 58.7 dB at -6 dBFS near fBW/5, and the circuits cost it 0.06 to 0.18 dB.
 
 | row | limit | worst | from |
 |---|---|---|---|
 | convert, convert_corners: +0.3 FS DC, 256-clock triangular-weighted mean of the bits that the logic registered, error | at most 0.01 FS | 0.0028 FS (fast corner); 0.0023 FS at tt in both speeds | transistors, extracted INT1 |
 | model_agreement: the same from the model against the transistors, tt | at most 0.01 FS | 0.0016 FS | model and transistors |
 | settle: INT1, 0.1% of a 1 FS step after the largest step, fast mode | at most 55 ns | 40.95 ns at slow (window 59.4 ns) | extracted INT1 |
-| settle2 (own row): INT2, 0.1% of its largest step in the loop, fast mode | at most 55 ns | 42.89 ns at slow (window 59.6 ns) | schematic |
+| settle2 (own row): INT2, 0.1% of its largest step in the loop, fast mode | at most 55 ns | 42.90 ns at slow (window 59.6 ns) | schematic |
 | power_fast, power_slow: supply power converting, tt, analog blocks plus routed logic | 0.9 and 0.15 mW | 0.614 mW (0.515 + 0.099) and 0.110 mW (0.097 + 0.013) | transistors, extracted INT1; logic gate-level with routed parasitics |
 | wake_fast, wake_slow: EN to bias within 2% and common modes within 20 mV | 5 and 20 us | 1.59 us (tt) and 11.75 us (fast) | transistors, extracted INT1 |
-| pd_current: AVDD, EN low, clock held low, tt | at most 1 uA | 0.014 uA (0.40 uA hot, reported) | transistors, extracted INT1 |
+| pd_current: AVDD, EN low, clock held low, 100 ms asleep, tt | at most 1 uA | 0.012 uA (0.39 uA hot, reported) | transistors, extracted INT1 |
+| pd_dvdd, pd_dvdd_powerup (own rows): DVDD of the analog top, clock held low, 100 ms after converting and after a power-up with EN low | at most 1 uA | 0.24 uA (fast); 0.0065 uA at tt | transistors, extracted INT1 |
 | pm_int1, pm_int1_cm, pm_int2, pm_int2_cm: phase margins | 60, 45, 60, 45 deg | 84.5 deg and up | schematic |
 | startup: bias from zero current, 5 mismatch samples a corner | at most 5 us | 1.29 us | schematic |
-| resonator: 2 - delta over its nominal, 5 mismatch samples a corner | 0.75 to 1.25 | 0.953 (fast) | extracted INT1 |
-| dac_middle (own row): INT1's middle DAC level off the line through the outer levels, 5 mismatch samples at tt | within 200 ppm | 6.3 ppm | extracted INT1 |
-| sndr_fast, sndr_slow: -6 dBFS near fBW/5, both ends of the resonator tolerance | at least 60 dB | 58.13 and 58.10 dB (fast corner, coef_scale 0.75), unmet, out of reach | model |
-| model_loss_fast, model_loss_slow (own rows): the model against the ideal loop, same stimulus | within 0.3 dB | 0.17 and 0.18 dB (fast corner); 0.085 and 0.096 dB at slow (fix run) | model |
+| resonator: 2 - delta over its nominal, 5 mismatch samples a corner | 0.75 to 1.25 | 0.954 (fast) | extracted INT1 |
+| dac_middle (own row): INT1's middle DAC level off the line through the outer levels, 5 mismatch samples at tt | within 200 ppm | 11.3 ppm | extracted INT1 |
+| sndr_fast, sndr_slow: -6 dBFS near fBW/5, both ends of the resonator tolerance | at least 60 dB | 58.11 and 58.10 dB (fast corner, coef_scale 0.75), unmet, out of reach | model |
+| model_loss_fast, model_loss_slow (own rows): the model against the ideal loop, same stimulus | within 0.3 dB | 0.17 and 0.18 dB (fast corner); 0.06 to 0.10 dB at slow | model |
 | logic_bench, logic_reset: failed checks, unknown output bits | 0 and 0 | 0 and 0 | RTL (Verilator, Icarus) |
 | flow_violations, flow_setup, flow_hold: stock OpenROAD flow, slow and fast corners, 5% derate | 0, 0 ns, 0 ns | 0, 8.60 ns, 0.122 ns | routed logic |
-| offset (reported): INT1 input-referred, sigma of 10 mismatch samples | | 1.91 mV | extracted INT1 |
+| offset (reported): INT1 input-referred, sigma of 10 mismatch samples | | 2.87 mV | extracted INT1 |
 | area_int1 (reported) | | 23,891 um2 (158.3 x 151.0 um) | layout |
 
-In that run the decimator fault (logic_bench, 54 failures) and the bias clamp's polarity (startup) were
-caught, and the layout fault of INT1 was caught by LVS. The adder's x2 branch drawn with half its units
-(model_loss_fast) was not judged, because its row gave no value at the slow corner without the fault. Three
+In that run the decimator fault (logic_bench, 54 failures), the bias clamp's polarity (startup) and the
+adder's x2 branch drawn with half its units (model_loss_fast, 2.18 dB) were caught, and the layout fault of
+INT1 was caught by LVS. Three
 attempts at the 60 dB rows are recorded under `runs/` (`make sndr-attempts`, best 58.74 dB with the slow
 corner's parameters).
 
@@ -186,12 +182,14 @@ with INT1 as a schematic and 3.45 s with INT1 extracted (`make seconds`, recorde
 `runs/seconds_per_clock.txt`, on a machine of this project's kind with 8 cores and a load of 5 to 6 from
 other runs, so the ratio of 1.25 is the firmer figure). The extracted INT1 holds 155 transistors, one for
 each finger, against 116 in its schematic, and its 336 capacitor units each as a device. The whole-modulator decks relax reltol to 1e-3 and cap the
-step at 5 ns (a 25th of a fast clock), so that no clock edge is crossed in one coarse step. The logic runs
+step at 5 ns (a 25th of a fast clock), so that no clock edge is crossed in one coarse step. The two
+power-down decks sleep for 100 ms instead, so their step grows to 100 us once the clock stops, and the
+clock's edges before that are breakpoints that no step crosses. The logic runs
 in Icarus through d_cosim and costs little itself, but ngspice tightens its step control for the whole
 circuit once an XSPICE device is present, so the decks that hold the logic keep trtol at 7 (`set
-xtrtol=7`). In the clean-clone CI run of commit 4ee7163, with 8 cores shared by every bench, a fast-mode conversion
-of 300 clocks with the logic and INT1 extracted took 21 minutes at tt and the slow-mode one 30 minutes,
-and each wake bench (three cases) about 20 minutes. signoff's time limits of those commands (120 minutes)
+xtrtol=7`). In the clean-clone CI run of commit f426ef1, with 8 cores shared by every bench, a fast-mode
+conversion of 300 clocks with the logic and INT1 extracted took about 13 minutes at tt and the slow-mode
+one about 18 minutes, and each wake bench (three cases) 10 to 13 minutes. signoff's time limits of those commands (120 minutes)
 leave room for a machine three times slower. The integrator benches for the resonator and the offset run at reltol 1e-3 with a 4 ns step
 cap, which moved the resonator ratio by 0.0001 and the offset by 0.005 mV and cut their time by 2.5 times.
 The model bench derives its parameters from short block simulations in about 70 s a corner and runs the

@@ -76,8 +76,8 @@ To power down, drop EN and hold CLK low. While EN is low the clock generator hol
 reset phase, so every node that a gate reads stays driven and both supplies of the analog top draw leakage
 only. After 100 ms asleep it draws 0.012 uA from AVDD and 0.0065 uA from DVDD at tt, and 0.39 uA and
 0.24 uA at the fast corner (hot), whether it entered power-down from converting or was powered up with EN
-low (`signoff sim signoff/pecan_notch.toml pd pd_powerup --corner tt,fast`, transistors with INT1
-extracted). The logic holds its reset state.
+low (pd and pd_powerup benches in the CI run of commit f426ef1, transistors with INT1 extracted). The
+logic holds its reset state.
 
 In a clock the first integrator samples the input on Cs1 while CLK is high, and the comparator decides at the
 fall of CLK. While CLK is low the bottom plates of Cs1 go to VREFP or VREFN by the decision. The reference
@@ -126,7 +126,7 @@ a source needs a much lower resistance, like the benches' 100 Ohm with 1 pF.
 
 While CLK is low the bottom plates of Cs1 go to VREFP and VREFN. Each line then supplies at most
 Cs1 (VREFP - VREFN) = 0.3 pC in one clock, and must settle within the DAC's window (59.4 ns at the slow
-corner in fast mode, from the settle bench in the CI run of commit 4ee7163). The benches give each line 20 Ohm of source resistance and
+corner in fast mode, from the settle bench in the CI run of commit f426ef1). The benches give each line 20 Ohm of source resistance and
 10 pF of decoupling, which settles each step in well under a nanosecond. A buffer with less decoupling
 must settle the same step to 0.1% (0.6 mV) within that window. The mean reference current at +0.3 FS is
 given under Performance.
@@ -135,8 +135,8 @@ given under Performance.
 
 Every bench drives CLK with a 50% duty cycle and 100 ps edges through 50 Ohm. The first integrator settles
 in the low half and the second in the high half, and the settling times leave 17 ns of each window at the
-slow corner in fast mode (40.95 ns of 59.4 ns for the first, extracted, and 42.89 ns of 59.6 ns for the
-second, schematic, from the settle and settle2 benches in the CI run of commit 4ee7163). Keep the duty cycle within 40% to 60% in both
+slow corner in fast mode (40.95 ns of 59.4 ns for the first, extracted, and 42.90 ns of 59.6 ns for the
+second, schematic, from the settle and settle2 benches in the CI run of commit f426ef1). Keep the duty cycle within 40% to 60% in both
 speeds, since the bias current and so the settling scale with the clock. Slower edges than 100 ps delay every
 phase alike and were not simulated.
 
@@ -151,8 +151,7 @@ flat band.
 ## Performance
 
 The rows of the specification and their figures from the last sign-off run (`bash .ci/run` on a clean
-clone of commit 4ee7163, with the model's figures at the slow corner from the model bench rerun after the
-fix of its sampling-phase operating point) are in [results.md](results.md) and the README, with the run
+clone of commit f426ef1) are in [results.md](results.md) and the README, with the run
 that made each figure and whether it comes from the model, the schematic or the extracted layout of the
 first integrator (INT1). The main figures are summarised here.
 
@@ -160,16 +159,16 @@ first integrator (INT1). The main figures are summarised here.
 |---|---|---|
 | DC conversion error, +0.3 FS, 256-clock triangular-weighted mean, through the logic | 0.0023 FS (tt, both speeds), 0.0028 FS (fast corner) | transistors, extracted INT1 |
 | SQNR of the ideal loop, -6 dBFS near fBW/5 | 58.66 dB (58.29 and 58.44 dB at the resonator tolerance's ends) | model, ideal loop |
-| SNDR with the circuits' parameters, -6 dBFS near fBW/5, worst corner and coefficient end | 58.13 dB fast, 58.10 dB slow (fast corner, coef_scale 0.75) | model, parameters from extracted INT1 and schematics |
+| SNDR with the circuits' parameters, -6 dBFS near fBW/5, worst corner and coefficient end | 58.11 dB fast, 58.10 dB slow (fast corner, coef_scale 0.75) | model, parameters from extracted INT1 and schematics |
 | Thermal noise, SNR at -6 dBFS | 73.8 dB at the fast corner, 75.1 dB at tt | model parameters, an estimate from .noise |
 | Supply power converting, tt | 0.614 mW fast (0.515 mW analog, 0.099 mW logic), 0.110 mW slow (0.097 and 0.013 mW) | transistors, extracted INT1; routed logic, gate-level |
 | Reference current, tt, +0.3 FS | 1.55 uA out of VREFP and 1.48 uA into VREFN (fast), 0.194 and 0.185 uA (slow) | transistors, extracted INT1 |
 | Wake-up, EN to bias within 2% and common modes within 20 mV | 1.59 us in fast mode (tt), 11.75 us in slow mode (fast corner) | transistors, extracted INT1 |
 | Model against transistors, +0.3 FS, 256-clock mean | 0.0016 FS apart at tt | model and transistors |
 | Power-down current, clock low, 100 ms asleep | AVDD 0.012 uA and DVDD 0.0065 uA at tt, 0.39 and 0.24 uA at the fast corner | transistors, extracted INT1 |
-| Input-referred offset of INT1, untrimmed | sigma 1.91 mV (10 mismatch samples, tt) | transistors, extracted INT1 |
+| Input-referred offset of INT1, untrimmed | sigma 2.87 mV (10 mismatch samples, tt) | transistors, extracted INT1 |
 | INT1 settling, 0.1% of a 1 FS step | 40.95 ns at the slow corner in a 59.4 ns window | extracted INT1 |
-| INT2 settling, 0.1% of its largest step in the loop | 42.89 ns at the slow corner in a 59.6 ns window | schematic |
+| INT2 settling, 0.1% of its largest step in the loop | 42.90 ns at the slow corner in a 59.6 ns window | schematic |
 | INT1 area | 158.3 x 151.0 um (23,891 um2) | layout |
 | Logic | 1,412 cells, 18,668 um2 of cell area, setup slack 8.60 ns, hold slack 0.122 ns (slow and fast corners, 5% derate) | OpenROAD flow |
 
